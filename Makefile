@@ -7,6 +7,8 @@ export PDK := ihp-sg13g2
 LEAVES := rajir_bdi rajir_ibsrc rajir_mirror rajir_integrator rajir_comparator \
           rajir_hold rajir_bias rajir_pixsel
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+RTL := rtl/rajir_seq.sv rtl/rajir_seq_cosim.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCH ?= cell
 CORNER ?= typ
@@ -15,9 +17,9 @@ CONFIG ?= signoff/rajir.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists sim signoff test clean
+.PHONY: all netlists rtl sim signoff test test-unit test-rtl clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
 
@@ -27,12 +29,38 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# Sequencer and the cell testbench's host, compiled by Verilator for d_cosim
+rtl: build/rtl/host/cell_host.so
+
+build/rtl/host/cell_host.so: benches/cell_host.sv rtl/rajir_seq.sv
+	@rm -rf build/rtl/host && mkdir -p build/rtl/host
+	cd build/rtl/host && ngspice vlnggen -- --top-module cell_host $(^:%=../../../%) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -f build/rtl/host/.so || { cat build/rtl/host/vlnggen.log; exit 1; }
+	mv build/rtl/host/.so $@
+
 # Run one bench at one corner
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Run every configuration whole
 signoff: all
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: test-unit test-rtl
+
+test-unit:
+	python3 -m unittest discover -s tests -v
+
+# Read the sequencer with each tool
+test-rtl:
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/rajir_seq_cosim $(RTL)
+	verilator --lint-only -Wall --top-module rajir_seq_cosim $(RTL)
+	yosys -q -p 'read_slang $(RTL); synth -top rajir_seq_cosim; check -assert'
 
 clean:
 	rm -rf build

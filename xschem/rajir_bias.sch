@@ -4,6 +4,8 @@ K {}
 V {}
 S {}
 E {}
+T {Bias references} -420 -320 0 0 0.3 0.3 {}
+T {Junction areas are left at 0, so the kit's subcircuits compute as/ad/ps/pd from w and ng.} -420 -290 0 0 0.2 0.2 {}
 T {vbn: unit NMOS 1u/2u carries 100 nA} -420 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MN0 l=2u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l1 lab=iamp}
@@ -38,6 +40,13 @@ C {lab_pin.sym} 120 0 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 300 30 0 1 {name=l22 lab=vbpc}
+T {estimated wire load} -420 200 0 0 0.2 0.2 {}
+C {devices/capa.sym} -380 280 0 0 {name=Cw_vbn m=1 value=8f spiceprefix=none}
+C {lab_pin.sym} -380 250 0 1 {name=l23 lab=vbn}
+C {lab_pin.sym} -380 310 0 1 {name=l24 lab=vss}
+C {devices/capa.sym} -280 280 0 0 {name=Cw_vbpc m=1 value=6f spiceprefix=none}
+C {lab_pin.sym} -280 250 0 1 {name=l25 lab=vbpc}
+C {lab_pin.sym} -280 310 0 1 {name=l26 lab=vss}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -260 0 0 {name=p3 lab=iamp}

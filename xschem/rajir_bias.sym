@@ -15,9 +15,9 @@ T {vss} -95 24 0 0 0.2 0.2 {}
 L 4 -120 50 -100 50 {}
 T {iamp} -95 44 0 0 0.2 0.2 {}
 L 4 100 10 120 10 {}
-T {vbn} 95 4 0 1 0 0.2 0.2 {}
+T {vbn} 95 4 0 1 0.2 0.2 {}
 L 4 100 30 120 30 {}
-T {vbpc} 95 24 0 1 0 0.2 0.2 {}
+T {vbpc} 95 24 0 1 0.2 0.2 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=vdd dir=inout}
 B 5 -122.5 27.5 -117.5 32.5 {name=vss dir=inout}
 B 5 -122.5 47.5 -117.5 52.5 {name=iamp dir=inout}

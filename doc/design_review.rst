@@ -1,0 +1,173 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the
+requirements and the plan. Each finding below has its failing case, its
+severity, the fix taken into the plan and the testbench or run that covers it.
+"Covered" means the named run exists and prints the figure at every corner; the
+results themselves are in the README's table and in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The half-size dummy and the OTA's input gate tunnel into CB. At
+       fast_hot a 0.15/0.13 um dummy in inversion puts 5 to 10 pA into
+       1.35 pF, which is 8 to 15 mV after 2.08 ms.
+     - Serious
+     - A budget line for each device on the hold node, taken from the models
+       at fast_hot. The dummy's high level may come from a reduced local rail.
+     - ``hold`` testbench at every corner, with each device's current; the
+       .op of rajir_hold with the OTA attached at fast_hot in the design notes.
+       Covered.
+   * - R2
+     - A continuous 12-bit search heats the bolometer by about 4 K before it
+       trips, so the stored bias is 21 mV low and every slot reads code 0.
+     - Serious
+     - Thermal bolometer model (G from the publication's Table 1, an assumed
+       5e-11 J/K). Every search is a slot-shaped window whose centre falls
+       30 us after IB on, as the integration's middle does.
+     - ``cell`` testbench with thermal pixels at every corner. Covered.
+   * - R3
+     - The OTA's lag in the search (about 0.5 mV at 0.39 mV/us) is not
+       repeated by the transfer, so it does not cancel.
+     - Serious
+     - A 0.3 mV budget line and one or two steps a code in the window
+       (``slow_search``).
+     - ``cell.bias_error_mv`` at every corner. Covered.
+   * - R4
+     - With vint on (+) and the rising ramp on (-) every conversion returns 0.
+     - Serious
+     - ramp_conv on (+), vint on (-); cmp rises when the ramp passes vint.
+     - ``linearity`` testbench, and the cell testbench's host, which fails
+       when a 1 K code is not above its 0 K code. Covered.
+   * - R5
+     - A digitiser at a fixed voltage trips at currents that differ 15 times
+       across the RB spread, about 17 nA of fixed pattern at slow_cold.
+     - Serious
+     - Decide on the injection current through a replica of the injection
+       NMOS compared with a fixed trip current; simulate pixels at RB -10 %
+       and +10 %.
+     - ``cell`` testbench, both pixels' errors printed and the worse judged.
+       Covered.
+   * - R6
+     - A pedestal of 48 codes covers 0.37 K of cooling at -20 C, so a cooler
+       bolometer cuts the injection NMOS off and code 0 is reported valid.
+     - Serious
+     - A pedestal register a section, full scale raised to 150 nA at bcs,
+       and ``under`` for a code at the reset level.
+     - ``cell`` testbench's -0.5 K slot (any ``under`` fails the run); the
+       logic testbench's ``under`` cases are pending with the logic testbench.
+   * - R7
+     - A window without a crossing stored the reset code, a conversion without
+       cmp kept the last code, code + pedestal wrapped in 12 bits, and phi_b
+       could stay high through the integration.
+     - Serious
+     - A miss keeps the old code and raises ``miss``; a 13-bit sum; phi_b
+       forced low at the end of the transfer; 1023 and ``over`` without cmp.
+     - ``cell`` testbench fails on any miss, over or under. The logic
+       testbench's cases for each rule are pending.
+   * - R8
+     - Codes found in section 0 and transferred in section 1 give
+       IS = -0.44 uA; run before cal transfers reset codes.
+     - Serious
+     - Each code keeps its section and a valid bit; ``ibsec`` changes only at a
+       slot boundary; a mismatch skips the transfer and raises ``search_req``.
+     - Logic testbench cases (section change in a run, run before cal),
+       pending with the logic testbench.
+   * - R9
+     - An undegenerated IB source gives about 50 pA of thermal noise at
+       fast_hot and needs over 1,000 um2 of gate for its flicker.
+     - Serious
+     - A poly resistor of about 0.3 V in each leg, the reference leg's noise
+       counted, and a noise split of 50, 45, 32 and 15 pA.
+     - ``noise`` testbench's contributor figures at every corner. Covered.
+   * - R10
+     - The OTA's flicker line needs several hundred um2 of input gate, while
+       the hold's tunnelling line allows well under 1 um2 in inversion.
+     - Serious
+     - Settle the size by an .op and .noise sweep at fast_hot; if no size meets
+       both rows, the held-bias error wins.
+     - Design note "OTA input size", and the ``hold`` and ``noise``
+       testbenches at every corner. Covered.
+   * - m1
+     - The IB source had 0.575 V of headroom against 0.58 V at the top of the
+       window.
+     - Minor
+     - IB lowered 2 %, so VBn stays at or below 0.49 V.
+     - ``loop`` testbench at the top of each section. Covered.
+   * - m2
+     - The two hold budget lines disagreed (0.3 against 0.5 mV).
+     - Minor
+     - Injection 0.2 mV; the loop budget carries 60 us of leakage.
+     - ``hold`` testbench. Covered.
+   * - m3
+     - kT/C of CB is 57 uV at fast_hot, 440 pA at 130 kohm once a frame, and
+       was not stated.
+     - Minor
+     - Stated in the datasheet with the corner values.
+     - Datasheet, pending with the datasheet.
+   * - m4
+     - Full scale is smaller at bcs and was stated only at typical.
+     - Minor
+     - Full scale stated at bcs (150 nA).
+     - ``swing`` and ``linearity`` testbenches. Covered.
+   * - m5
+     - The switch's leakage budget closes only because the bias ramp never
+       drops below 0.20 V.
+     - Minor
+     - The 0.20 V floor is a rule of the ramp; the sequencer parks the count at
+       0 (0.20 V) outside the transfer.
+     - ``hold`` testbench returns the ramp to 0.20 V. Covered.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At 32.5 C, section 3 and RB +10 % the bolometer warms 0.49 K in 20 us,
+       so IS runs from -23.5 to +23.5 nA across the integration. The injection
+       NMOS cannot sink the negative half, and the code reads about 36 codes
+       high with no flag.
+     - Serious
+     - See the design notes (pedestal and self-heating) for the status.
+     - Pending: a -0.5 K cell run at 32.5 C, RB +10 %.
+   * - S2
+     - The hold testbench ran only at the top of the window, where the dummy's
+       tunnelling is smallest and the leakage terms cancel.
+     - Serious
+     - The hold testbench runs at the lowest and the highest held level of the
+       corner's section, pedestal included, and reports the larger error.
+     - ``hold`` testbench. Covered.
+   * - S3
+     - An update window that misses keeps a valid code and uses the same
+       window again, so the pixel is never acquired again.
+     - Serious
+     - After a miss the pixel's valid bit is cleared and its window steps down
+       (trip at the first sample) or up (no trip) each frame until it trips
+       inside, then re-centres.
+     - Logic testbench case, pending with the logic testbench.
+   * - S4
+     - sel was undefined during the transfer; held high, it heats the bolometer
+       up to 4 us longer than in the search.
+     - Moderate
+     - sel stays low through the transfer and rises with IB at the start of
+       the settle phase, so heating starts at the same point as in the search.
+     - ``cell`` testbench at every corner. Covered.
