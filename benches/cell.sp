@@ -4,7 +4,7 @@
 .include spice/rajir_core.spice
 .include benches/bolometer.spice
 
-.param slow_search = 0
+.param slow_search = 1
 .param lsb_bias = 97.65625u
 .param lsb_conv = 0.5m
 .param ib_section = {0.734u * (ibsec == 0) + 1.162u * (ibsec == 1) + 1.740u * (ibsec == 2) + 2.489u * (ibsec == 3)}

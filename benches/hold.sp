@@ -2,11 +2,10 @@
 
 * Take the section's IB and pedestal, and RB at the corner's temperature
 .param ib_nominal = {ibsec == 0 ? 0.734u : ibsec == 1 ? 1.162u : ibsec == 2 ? 1.740u : 2.489u}
-.param pedestal = {(ibsec == 0 ? 91 : ibsec == 1 ? 83 : ibsec == 2 ? 75 : 69) * 97.65625u}
+.param pedestal = {(ibsec == 0 ? 111 : ibsec == 1 ? 110 : ibsec == 2 ? 112 : 116) * 97.65625u}
 .param rb = {200k * exp(1800 * (1 / (temper + 273.15) - 1 / 300))}
 
 .param t_open = 10u
-.param t_hold = 2.08m
 
 * Supply the cell and its references
 vdd vdd 0 {vdd}
@@ -15,12 +14,11 @@ ramp vdd iamp 100meg
 iibref ibref 0 0.5u
 ribref ibref 0 100meg
 
-* Place the hold and the front end, with ammeters on IB, the bolometer and IS
+* Place the hold and the front end, with ammeters on the bolometer and on IS
 xbias vdd 0 iamp vbn vbpc rajir_bias
 xhold vdd 0 ramp_bias hold phi_b rajir_hold
 xbdi vdd 0 hold in x vbn ota_en acq_en acq rajir_bdi
-xib vdd 0 ibref ibsec[3] ibsec[2] ibsec[1] ibsec[0] ibout rajir_ibsrc
-vib ibout in 0
+xib vdd 0 ibref ibsec[3] ibsec[2] ibsec[1] ibsec[0] in rajir_ibsrc
 vis xmir x 0
 xmirror vdd xmir imir vbpc rajir_mirror
 xpix vdd 0 sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8] sel[7] sel[6] sel[5] sel[4]

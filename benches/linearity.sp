@@ -11,14 +11,14 @@ xint vdd 0 imir vint int_rst int_en rajir_integrator
 xcmp vdd 0 vint ramp_conv vbn cmp_en cmp rajir_comparator
 clogic cmp 0 10f
 
-* IS drawn from x, 5 to 95 % of 150 nA, one point per 306 us
+* IS drawn from x, 5 to 95 % of 180 nA, one point per 306 us
 * The Norton resistor and capacitor stand for the injection drain.
 .param period=306u
-is x 0 pwl(0 7.5n
-+ {1*period} 7.5n {1*period+1u} 24.375n {2*period} 24.375n {2*period+1u} 41.25n
-+ {3*period} 41.25n {3*period+1u} 58.125n {4*period} 58.125n {4*period+1u} 75n
-+ {5*period} 75n {5*period+1u} 91.875n {6*period} 91.875n {6*period+1u} 108.75n
-+ {7*period} 108.75n {7*period+1u} 125.625n {8*period} 125.625n {8*period+1u} 142.5n)
+is x 0 pwl(0 9n
++ {1*period} 9n {1*period+1u} 29.25n {2*period} 29.25n {2*period+1u} 49.5n
++ {3*period} 49.5n {3*period+1u} 69.75n {4*period} 69.75n {4*period+1u} 90n
++ {5*period} 90n {5*period+1u} 110.25n {6*period} 110.25n {6*period+1u} 130.5n
++ {7*period} 130.5n {7*period+1u} 150.75n {8*period} 150.75n {8*period+1u} 171n)
 rsource x 0 1g
 csource x 0 20f
 

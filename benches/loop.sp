@@ -1,11 +1,5 @@
 * Rajir injection loop gain, broken at the OTA output
 
-* The loop is opened with two copies of rajir_bdi at the same operating point. In xbdi the
-* OTA output net is driven from vgate through rgate, which is open while the loop settles
-* and 1 mohm for the AC run, so v(in)/v(xbdi.out) is the injection follower with its real
-* load. In xota the in pin is driven from vin_ota, so v(xota.out)/v(in_ota) is the OTA with
-* its own output load. The loop gain is the negative product of the two.
-
 * Supply the cell and its references
 vdd vdd 0 {vdd}
 iamp vdd iamp 200n
@@ -15,11 +9,16 @@ ramp2 vdd iamp2 100meg
 iibref ibref 0 0.5u
 ribref ibref 0 100meg
 
+* Open the loop with two copies of rajir_bdi at one operating point. In xbdi the OTA output
+* net is driven from vgate through rgate, open while the loop settles and 1 mohm for the AC
+* run, so v(in)/v(xbdi.out) is the follower with its real load. In xota the in pin is
+* driven, so v(xota.out)/v(in_ota) is the OTA with its own load. The loop gain is the
+* negative product of the two.
+
 * Follower copy: the injection loop with its IB source, pixel switch, bolometer and mirror
 xbias vdd 0 iamp vbn vbpc rajir_bias
 xbdi vdd 0 hold in x vbn ota_en acq_en acq rajir_bdi
-xib vdd 0 ibref ibsec[3] ibsec[2] ibsec[1] ibsec[0] ibout rajir_ibsrc
-vib ibout in 0
+xib vdd 0 ibref ibsec[3] ibsec[2] ibsec[1] ibsec[0] in rajir_ibsrc
 vis xmir x 0
 xmirror vdd xmir imir vbpc rajir_mirror
 xpix vdd 0 sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8] sel[7] sel[6] sel[5] sel[4]
@@ -115,22 +114,22 @@ foreach rb_k 130 200 383 610
   alter vsec3 dc = 0
   if $rb_k = 130
     alter vsec3 dc = $vdd_v
-    set codes = 69
+    set codes = 116
     set ib_v = 2.489u
   end
   if $rb_k = 200
     alter vsec2 dc = $vdd_v
-    set codes = 75
+    set codes = 112
     set ib_v = 1.740u
   end
   if $rb_k = 383
     alter vsec1 dc = $vdd_v
-    set codes = 83
+    set codes = 110
     set ib_v = 1.162u
   end
   if $rb_k = 610
     alter vsec0 dc = $vdd_v
-    set codes = 91
+    set codes = 111
     set ib_v = 0.734u
   end
   let value = $rb_k * 1000
@@ -143,7 +142,7 @@ foreach rb_k 130 200 383 610
       let value = $codes * 97.65625u / $rb_v
     else
       set mode = fs
-      let value = 150n
+      let value = 180n
     end
     set is_target = "$&value"
 

@@ -2,7 +2,7 @@
 
 * Take the section's IB and pedestal, and RB at the corner's temperature
 .param ib_nominal = {ibsec == 0 ? 0.734u : ibsec == 1 ? 1.162u : ibsec == 2 ? 1.740u : 2.489u}
-.param pedestal = {(ibsec == 0 ? 91 : ibsec == 1 ? 83 : ibsec == 2 ? 75 : 69) * 97.65625u}
+.param pedestal = {(ibsec == 0 ? 111 : ibsec == 1 ? 110 : ibsec == 2 ? 112 : 116) * 97.65625u}
 .param rb = {200k * exp(1800 * (1 / (temper + 273.15) - 1 / 300))}
 .option sparse
 

@@ -14,8 +14,8 @@ rramp ramp_conv 0 1k
 cramp ramp_conv 0 1p
 rcen cmp_en 0 1k
 
-* Full-scale IS, 150 nA, drawn from x through a Norton source
-is x 0 150n
+* Full-scale IS, 180 nA, drawn from x through a Norton source
+is x 0 180n
 rsource x 0 1g
 csource x 0 20f
 

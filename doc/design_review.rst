@@ -63,8 +63,8 @@ Findings of the first review
      - A pedestal of 48 codes covers 0.37 K of cooling at -20 C, so a cooler
        bolometer cuts the injection NMOS off and code 0 is reported valid.
      - Serious
-     - A pedestal register a section, full scale raised to 150 nA at bcs,
-       and ``under`` for a code at the reset level.
+     - A pedestal register a section, full scale raised to 150 nA at bcs (now
+       180 nA, see S1), and ``under`` for a code at or below ``under_lim``.
      - ``cell`` testbench's -0.5 K slot (any ``under`` fails the run); the
        logic testbench's ``under`` cases are pending with the logic testbench.
    * - R7
@@ -147,8 +147,12 @@ Cases of the second review
        NMOS cannot sink the negative half, and the code reads about 36 codes
        high with no flag.
      - Serious
-     - See the design notes (pedestal and self-heating) for the status.
-     - Pending: a -0.5 K cell run at 32.5 C, RB +10 %.
+     - Each pedestal adds 20 us of self-heating at the cold edge of its section
+       with the pixel at RB +10 %: 111, 110, 112 and 116 codes. Full scale grows
+       to 180 nA at bcs (CINT 36.2 x 36.2 um), and the mirror's noise grows
+       with the 0 K current.
+     - Row ``function_section_edge``: the cell testbench, with its -0.5 K slot
+       and the pixel at RB +10 %, at 32.5 C in section 3. Covered.
    * - S2
      - The hold testbench ran only at the top of the window, where the dummy's
        tunnelling is smallest and the leakage terms cancel.

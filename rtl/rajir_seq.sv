@@ -140,6 +140,20 @@ module rajir_seq #(
     logic slot_over;
     assign slot_over = win ? (phase == DONE) : (slot_step == 14'(SLOT_STEPS - 1));
 
+    // Turn every block of the cell off and park the ramps
+    task automatic release_cell();
+        sel      <= '0;
+        ibsec    <= '0;
+        ota_en   <= 1'b0;
+        acq_en   <= 1'b0;
+        phi_b_q  <= 1'b0;
+        int_rst  <= 1'b0;
+        int_en   <= 1'b0;
+        cmp_en   <= 1'b0;
+        count    <= '0;
+        ramp_sel <= 1'b0;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int index = 0; index < 16; index++) begin
@@ -201,18 +215,7 @@ module rajir_seq #(
             end
 
             case (phase)
-                IDLE, DONE: begin
-                    sel      <= '0;
-                    ibsec    <= '0;
-                    ota_en   <= 1'b0;
-                    acq_en   <= 1'b0;
-                    phi_b_q  <= 1'b0;
-                    int_rst  <= 1'b0;
-                    int_en   <= 1'b0;
-                    cmp_en   <= 1'b0;
-                    count    <= '0;
-                    ramp_sel <= 1'b0;
-                end
+                IDLE, DONE: release_cell();
 
                 START: begin
                     // Decide the slot from the mode, section and stored code
@@ -382,16 +385,7 @@ module rajir_seq #(
                 miss         <= 1'b0;
                 over         <= 1'b0;
                 under        <= 1'b0;
-                sel          <= '0;
-                ibsec        <= '0;
-                ota_en       <= 1'b0;
-                acq_en       <= 1'b0;
-                phi_b_q      <= 1'b0;
-                int_rst      <= 1'b0;
-                int_en       <= 1'b0;
-                cmp_en       <= 1'b0;
-                count        <= '0;
-                ramp_sel     <= 1'b0;
+                release_cell();
                 phase        <= START;
             end
         end

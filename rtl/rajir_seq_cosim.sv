@@ -4,7 +4,7 @@
 // ngspice's d_cosim passes at most 32 bits of a port, so the outputs take two vectors.
 // Settings that stay fixed through a run are parameters.
 module rajir_seq_cosim #(
-    parameter logic [31:0] PEDESTAL    = {8'd69, 8'd75, 8'd83, 8'd91},
+    parameter logic [31:0] PEDESTAL    = {8'd116, 8'd112, 8'd110, 8'd111},
     parameter logic        WIN         = 1'b0,
     parameter logic        SLOW_SEARCH = 1'b0,
     parameter logic [9:0]  CONV_LO     = 10'd0,

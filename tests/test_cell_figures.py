@@ -1,10 +1,11 @@
 """Tests of the cell testbench figures."""
 
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+from tool_runner import run_in_folder
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import cell_figures  # noqa: E402
@@ -96,24 +97,16 @@ class CellFigures(unittest.TestCase):
             cell_figures.read_integrals(text + "stray line\n")
 
     def test_command_fails_without_file(self):
-        print("cell figures: the command fails without its file")
+        print("cell figures: the command fails without its files")
         with tempfile.TemporaryDirectory() as folder:
-            run = subprocess.run([sys.executable, TOOL], env={**os.environ, "SIGNOFF_DIR": folder},
-                                 capture_output=True, text=True)
+            run = run_in_folder(TOOL, folder)
             self.assertNotEqual(run.returncode, 0)
             self.assertNotIn("bias_error_mv", run.stdout)
-            with open(os.path.join(folder, "cell_integrals.txt"), "w") as handle:
-                handle.write(as_text(integrals(0.25, 0.1)))
-            run = subprocess.run([sys.executable, TOOL], env={**os.environ, "SIGNOFF_DIR": folder},
-                                 capture_output=True, text=True)
+            run = run_in_folder(TOOL, folder, {"cell_integrals.txt": as_text(integrals(0.25, 0.1))})
             self.assertNotEqual(run.returncode, 0)
-            with open(os.path.join(folder, "run.log"), "w") as handle:
-                handle.write("code_p0_zero = 200\npedestal_codes = 75\n")
-            run = subprocess.run([sys.executable, TOOL], env={**os.environ, "SIGNOFF_DIR": folder},
-                                 capture_output=True, text=True)
+            run = run_in_folder(TOOL, folder, {"run.log": "code_p0_zero = 200\npedestal_codes = 75\n"})
             self.assertEqual(run.returncode, 0)
             self.assertIn("bias_error_mv = 0.25", run.stdout)
-
 
 if __name__ == "__main__":
     unittest.main()

@@ -2,10 +2,11 @@
 
 import math
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+from tool_runner import run_in_folder
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import linear_swing  # noqa: E402
@@ -89,11 +90,7 @@ class Swing(unittest.TestCase):
 class Command(unittest.TestCase):
 
     def run_tool(self, folder, text=None):
-        if text is not None:
-            with open(os.path.join(folder, "swing.txt"), "w") as handle:
-                handle.write(text)
-        return subprocess.run([sys.executable, TOOL], env={**os.environ, "SIGNOFF_DIR": folder},
-                              capture_output=True, text=True)
+        return run_in_folder(TOOL, folder, None if text is None else {"swing.txt": text})
 
     def test_figure_from_a_file(self):
         print("linear swing: the command prints the figure")

@@ -1,10 +1,11 @@
 """Tests of the linearity figure: conversion codes and the line fit."""
 
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
+
+from tool_runner import run_in_folder
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import linearity  # noqa: E402
@@ -89,7 +90,7 @@ class Fit(unittest.TestCase):
         result = linearity.nonlinearity(CURRENTS, LINE)
         self.assertAlmostEqual(result["inl_pct"], 0.0, places=9)
         self.assertEqual(result["points_fitted"], 7)
-        self.assertAlmostEqual(result["gain_codes_per_na"], 110 / 16.875, places=9)
+        self.assertAlmostEqual(result["gain_codes_per_na"], 110 / 20.25, places=9)
 
     def test_known_bump(self):
         print("linearity: one bump of 8 codes at the centre")
@@ -124,11 +125,7 @@ class Fit(unittest.TestCase):
 class Command(unittest.TestCase):
 
     def run_tool(self, folder, text=None):
-        if text is not None:
-            with open(os.path.join(folder, "linearity.txt"), "w") as handle:
-                handle.write(text)
-        return subprocess.run([sys.executable, TOOL], env={**os.environ, "SIGNOFF_DIR": folder},
-                              capture_output=True, text=True)
+        return run_in_folder(TOOL, folder, None if text is None else {"linearity.txt": text})
 
     def test_figures_from_a_file(self):
         print("linearity: the command prints codes and the figure")

@@ -5,6 +5,8 @@ import os
 import re
 import sys
 
+from waveform import print_figures
+
 BIAS_LSB = 0.2 * 2.0 / 4096
 SLOT_STEPS = 8320
 
@@ -100,8 +102,7 @@ def main():
         print(f"cell_figures: {error}")
         print("cell_failures = 1")
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

@@ -5,7 +5,7 @@ import argparse
 import os
 import sys
 
-from waveform import WaveformError, crossings, read_table, value_at
+from waveform import WaveformError, crossings, read_table, value_at, print_figures
 
 # The swing is the distance from the reset level to the saturated level (vint
 # at the end of the record). The slope is referred to its value at 25 % of that
@@ -101,8 +101,7 @@ def main(argv=None):
 
     if "low_break_v" in result:
         print(f"linear_swing: the slope leaves its band at {result['low_break_v']:.4f} V, below 25 %")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

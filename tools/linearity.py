@@ -5,11 +5,11 @@ import argparse
 import os
 import sys
 
-from waveform import WaveformError, crossings, read_table, value_at
+from waveform import WaveformError, crossings, read_table, value_at, print_figures
 
 LSB = 0.5e-3
 CODES = 1024
-FULL_SCALE_NA = 150.0
+FULL_SCALE_NA = 180.0
 
 
 class LinearityError(Exception):
@@ -100,8 +100,7 @@ def main(argv=None):
     for index, (current, code) in enumerate(zip(currents, codes), 1):
         print(f"linearity: point {index} at {current:.3f} nA gives code {code}")
         print(f"code_{index} = {code}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

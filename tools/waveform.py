@@ -75,3 +75,9 @@ def crossings(times, values, level, rising=True, start=None, stop=None):
         if (start is None or when > start) and (stop is None or when < stop):
             found.append(when)
     return found
+
+
+def print_figures(result):
+    """Print each figure as name = value, the form signoff reads."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")

@@ -83,8 +83,8 @@ C {lab_pin.sym} -480 -330 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -520 -300 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} -480 -270 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} -480 -300 0 1 {name=l52 lab=vdd}
-T {Input pair 0.3u/0.5u, bodies on the tail: the smallest gate that keeps the hold-node} -380 -420 0 0 0.25 0.25 {}
-T {tunnelling under 0.26 pA at fast_hot (design note, R10). M1 takes in and drives out.} -380 -395 0 0 0.2 0.2 {}
+T {Input pair 0.3u/0.5u, bodies on the tail: M2 puts under 0.17 pA of tunnelling into hold} -380 -420 0 0 0.25 0.25 {}
+T {at fast_hot, and a larger pair breaks the 0.26 pA line (front-end design note). M1 drives out.} -380 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -340 -250 0 0 {name=M1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -280 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} -360 -250 0 0 {name=l54 lab=in}
@@ -115,8 +115,8 @@ T {pulls out to vss when off} -40 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 80 -120 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 80 -150 0 1 {name=l73 lab=out}
 C {lab_pin.sym} 80 -90 0 1 {name=l74 lab=vss}
-T {0.15 pF: phase margin 76 deg or more over the loop cases} 100 -170 0 0 0.2 0.2 {}
-T {Injection NMOS 4u/1u: 0.31 V of Vgs at 150 nA, slow_cold, with body effect} 300 -420 0 0 0.25 0.25 {}
+T {0.15 pF: about 78 deg of phase margin in the worst loop case} 100 -170 0 0 0.2 0.2 {}
+T {Injection NMOS 4u/1u: 0.32 V of Vgs at 150 nA, slow_cold, with body effect} 300 -420 0 0 0.25 0.25 {}
 T {MIS opens the injection drain while acq_en is high, so the replica alone carries the loop.} 300 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=MIS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 1 {name=l75 lab=x}

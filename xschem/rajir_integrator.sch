@@ -106,10 +106,10 @@ C {lab_pin.sym} 180 -110 0 1 {name=l61 lab=imir}
 C {lab_pin.sym} 140 -80 0 0 {name=l62 lab=park}
 C {lab_pin.sym} 180 -50 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 180 -80 0 1 {name=l64 lab=vss}
-T {CINT: 33 x 33 um gives} 340 -240 0 0 0.2 0.2 {}
-T {1.475 pF at bcs, so 8 x} 340 -220 0 0 0.2 0.2 {}
-T {CINT covers 11.7 pF.} 340 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 380 -80 0 0 {name=CINT model=cap_cmim w=33e-6 l=33e-6 m=1 spiceprefix=X}
+T {CINT: 36.2 x 36.2 um gives} 340 -240 0 0 0.2 0.2 {}
+T {1.776 pF at bcs, so 8 x CINT} 340 -220 0 0 0.2 0.2 {}
+T {covers 14.1 pF (180 nA).} 340 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 380 -80 0 0 {name=CINT model=cap_cmim w=36.2e-6 l=36.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -110 0 1 {name=l65 lab=vint}
 C {lab_pin.sym} 380 -50 0 1 {name=l66 lab=vss}
 T {estimated wire load} -600 60 0 0 0.2 0.2 {}
