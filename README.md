@@ -106,6 +106,50 @@ every configuration in `signoff/` whole, as CI does in `.ci/run`.
 | sel[15:0] | in | pixel select (rajir_cell only) |
 | pix[15:0] | inout | pixel terminals, bolometers to vss (rajir_cell only) |
 
+The mirror's output `imir` is a net of its own between `rajir_mirror` and
+`rajir_integrator`, because the integrator's stop switch must park it while
+CINT holds. `rajir_ibsrc` has a `vss` pin for the buffers of its section inputs.
+
+## Sequencer
+
+`rajir_seq` holds, for each pixel, a 12-bit bias code, its section and a valid
+bit. Every slot starts with one idle step in which it latches the section and
+chooses the phase, so `cal`, `run` and `ibsec_in` may change while the clock is
+stopped.
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | 4 MHz step clock, asynchronous reset |
+| cal, run | in | search windows (the shutter closed), or measuring slots |
+| ibsec_in[1:0] | in | section, taken at each slot's first step |
+| pedestal[31:0] | in | pedestal register of each section, 8 bits each |
+| win | in | window mode: transfers start 16 codes before the target, a conversion ends at its code, and disabled pixels get no slot |
+| slow_search | in | two steps a code in the search window |
+| conv_lo[9:0], conv_hi[9:0] | in | count range of a conversion (0 and 1023 for the whole ramp) |
+| under_lim[9:0] | in | codes at or below it raise `under` |
+| pixel_mask[15:0] | in | pixels in use |
+| load, load_pixel[3:0], load_code[11:0] | in | writes a pixel's starting code for the search |
+| acq, cmp | in | the cell's decisions, synchronised inside |
+| sel[15:0], ibsec[3:0], ota_en, acq_en, phi_b, int_rst, int_en, cmp_en | out | cell controls |
+| count[11:0], ramp_sel | out | column ramps: the count, and which ramp it drives |
+| code[9:0], code_valid, pixel[3:0] | out | the slot's result |
+| miss, over, under, search_req, frame_start | out | flags, and the first step of a frame |
+
+A window without a crossing raises `miss` when the pixel had a valid code (or
+the window is at the end of the ramp), clears the valid bit and moves the next
+window 64 codes up (no trip) or down (a trip at the first sample).
+A trip more than 4 codes from the window's centre re-centres the next window. A
+conversion without `cmp` gives 1023 and `over`. A pixel without a valid code for
+the current section gets no transfer and raises `search_req`; code + pedestal
+above 4095 raises `miss`. `rtl/rajir_seq_cosim.sv` wraps it for d_cosim with one
+32-bit input vector and two 32-bit output vectors, because d_cosim passes at
+most 32 bits a port.
+
+The cell testbench converts from code 0 and stops at the comparator's decision
+instead of converting a 64-code window around an expected code: the 0 K code
+moves with the bias error that the testbench measures, so it cannot be known to
+32 codes before the run.
+
 ## Files
 
 | folder | contents |
