@@ -191,36 +191,23 @@ echo "fail = $&failed" >> cell_integrals.txt
 
 * Integrals over each marker, for tools/cell_figures.py
 let current = -i(vdd) - i(vref)
-let integral = integ(v(mk_ib0))
-let total = integral[last]
-echo "time_ib0 = $&total" >> cell_integrals.txt
-let integral = integ(v(mk_ib1))
-let total = integral[last]
-echo "time_ib1 = $&total" >> cell_integrals.txt
-let integral = integ(i(vbolo0) * v(mk_ib0))
-let total = integral[last]
-echo "charge_ib0 = $&total" >> cell_integrals.txt
-let integral = integ(i(vbolo1) * v(mk_ib1))
-let total = integral[last]
-echo "charge_ib1 = $&total" >> cell_integrals.txt
-let integral = integ(v(mk_zero0))
-let total = integral[last]
-echo "time_zero0 = $&total" >> cell_integrals.txt
-let integral = integ(v(mk_zero1))
-let total = integral[last]
-echo "time_zero1 = $&total" >> cell_integrals.txt
-let integral = integ(i(vbolo0) * v(mk_zero0))
-let total = integral[last]
-echo "charge_zero0 = $&total" >> cell_integrals.txt
-let integral = integ(i(vbolo1) * v(mk_zero1))
-let total = integral[last]
-echo "charge_zero1 = $&total" >> cell_integrals.txt
-let integral = integ(v(rohm0) * v(mk_zero0))
-let total = integral[last]
-echo "ohm_seconds_zero0 = $&total" >> cell_integrals.txt
-let integral = integ(v(rohm1) * v(mk_zero1))
-let total = integral[last]
-echo "ohm_seconds_zero1 = $&total" >> cell_integrals.txt
+foreach pixel 0 1
+  let integral = integ(v(mk_ib$pixel))
+  let total = integral[last]
+  echo "time_ib$pixel = $&total" >> cell_integrals.txt
+  let integral = integ(i(vbolo$pixel) * v(mk_ib$pixel))
+  let total = integral[last]
+  echo "charge_ib$pixel = $&total" >> cell_integrals.txt
+  let integral = integ(v(mk_zero$pixel))
+  let total = integral[last]
+  echo "time_zero$pixel = $&total" >> cell_integrals.txt
+  let integral = integ(i(vbolo$pixel) * v(mk_zero$pixel))
+  let total = integral[last]
+  echo "charge_zero$pixel = $&total" >> cell_integrals.txt
+  let integral = integ(v(rohm$pixel) * v(mk_zero$pixel))
+  let total = integral[last]
+  echo "ohm_seconds_zero$pixel = $&total" >> cell_integrals.txt
+end
 foreach phase settle integ xota conv idle
   let integral = integ(v(mk_$phase))
   let total = integral[last]

@@ -86,6 +86,10 @@ module rajir_seq #(
     assign win_steps = slow_search ? 8'd128 : 8'd64;
     assign win_start = slow_search ? 8'(SEARCH_MID - 64) : 8'(SEARCH_MID - 32);
 
+    // Steps of the search whose count is sampled
+    logic        in_window;
+    assign in_window = (step >= 13'(win_start)) && (step < 13'(win_start) + 13'(win_steps));
+
     // Next enabled pixel, wrapping at the end of the frame
     logic [3:0]  next_pixel;
     logic        next_wraps;
@@ -245,13 +249,11 @@ module rajir_seq #(
                     ibsec      <= 4'b0001 << sec_slot;
                     ota_en     <= 1'b1;
                     phi_b_q    <= 1'b1;
-                    acq_en     <= (step + 13'(ACQ_LEAD) >= 13'(win_start)) &&
-                                  (step < 13'(win_start) + 13'(win_steps));
+                    acq_en     <= in_window || (step < 13'(win_start) &&
+                                                    step + 13'(ACQ_LEAD) >= 13'(win_start));
                     count      <= (step < 13'(win_start)) ? win_lo :
-                                  (step < 13'(win_start) + 13'(win_steps)) ? win_code :
-                                  win_lo + 12'(CODES - 1);
-                    sample     <= (step >= 13'(win_start)) &&
-                                  (step < 13'(win_start) + 13'(win_steps));
+                                  in_window ? win_code : win_lo + 12'(CODES - 1);
+                    sample     <= in_window;
 
                     // Judge each sampled step of the window
                     if (sample_d2 && !found) begin
