@@ -8,6 +8,8 @@ LEAVES := rajir_bdi rajir_ibsrc rajir_mirror rajir_integrator rajir_comparator \
           rajir_hold rajir_bias rajir_pixsel
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := rtl/rajir_seq.sv rtl/rajir_seq_cosim.sv
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/rajir_*.py))
+GDS := $(DRAWN:%=build/gds/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 BENCH ?= cell
@@ -17,9 +19,11 @@ CONFIG ?= signoff/rajir.toml
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
           --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists rtl sim signoff test test-unit test-rtl clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: netlists rtl
+.PHONY: all netlists rtl layout sim signoff test test-unit test-rtl clean
+
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +32,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# Draw one layout with the kit's PCells
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/gds
+	OUT=$@ $(KLAYOUT) -r $<
+	@test -s $@ || { echo "layout/$*.py wrote no $@"; exit 1; }
+
+# The core's layout reads the leaves' own
+build/gds/rajir_core.gds: $(filter-out build/gds/rajir_core.gds,$(GDS))
 
 # Sequencer and the cell testbench's host, compiled by Verilator for d_cosim
 rtl: build/rtl/host/cell_host.so
