@@ -4,7 +4,7 @@ SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-LEAVES := rajir_bdi rajir_ibsrc rajir_mirror rajir_integrator rajir_comparator \
+LEAVES := rajir_ota rajir_bdi rajir_ibsrc rajir_mirror rajir_integrator rajir_comparator \
           rajir_hold rajir_bias rajir_pixsel
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 RTL := rtl/rajir_seq.sv rtl/rajir_seq_cosim.sv
@@ -21,7 +21,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists rtl layout sim signoff test test-unit test-rtl clean
+.PHONY: all netlists rtl layout sim hold-leakage signoff test test-unit test-rtl clean
 
 all: netlists rtl layout
 
@@ -57,6 +57,10 @@ build/rtl/host/cell_host.so: benches/cell_host.sv rtl/rajir_seq.sv
 # Run one bench at one corner
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Currents into the hold node by device, on the schematic
+hold-leakage: all
+	signoff sim $(CONFIG) hold_leakage --corner $(CORNER) --schematic
 
 # Run every configuration whole
 signoff: all

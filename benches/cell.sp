@@ -10,9 +10,9 @@
 .param ib_section = {0.734u * (ibsec == 0) + 1.162u * (ibsec == 1) + 1.740u * (ibsec == 2) + 2.489u * (ibsec == 3)}
 .csparam supply = {vdd}
 
-* Expected bias code of a pixel, heated for 30 us, as the search's starting hint
+* Expected bias code of a pixel, heated for 50 us, as the search's starting hint
 .func resistance(r300) {r300 * exp(1800 * (1 / (temper + 273.15) - 1 / 300))}
-.func heated(r300) {resistance(r300) * (1 - 0.02 * ib_section * ib_section * resistance(r300) * 30e-6 / 5e-11)}
+.func heated(r300) {resistance(r300) * (1 - 0.02 * ib_section * ib_section * resistance(r300) * 50e-6 / 5e-11)}
 .func hint(r300) {floor((ib_section * heated(r300) - 0.2) / 97.65625e-6 + 0.5)}
 .func bit(value, place) {floor(value / 2 ** place) - 2 * floor(value / 2 ** (place + 1))}
 
@@ -163,7 +163,7 @@ cconv ramp_conv 0 1p
 * Scene in kelvin, and the phase markers for the averages
 amark [d25 d26 d28 d29 d30 d31 d0 d1 d2 d3 d4 d5 d6 d9 d10 d11 d27]
 + [hot cold done fail mk_ib mk_zero u_sel0 u_sel1 u_ib0 u_ib1 u_ib2 u_ib3 u_ota u_rst u_int u_cmp u_pause] unit
-bscene scene 0 v = v(hot) - 0.5 * v(cold)
+bscene scene 0 v = v(hot) * (1 - v(cold)) - 0.5 * v(cold) * (1 - v(hot)) - 3 * v(hot) * v(cold)
 bibany ibany 0 v = min(1, v(u_ib0) + v(u_ib1) + v(u_ib2) + v(u_ib3))
 bmk_ib0 mk_ib0 0 v = v(mk_ib) * v(u_sel0)
 bmk_ib1 mk_ib1 0 v = v(mk_ib) * v(u_sel1)
@@ -198,6 +198,16 @@ foreach pixel 0 1
   let integral = integ(i(vbolo$pixel) * v(mk_ib$pixel))
   let total = integral[last]
   echo "charge_ib$pixel = $&total" >> cell_integrals.txt
+
+  * Highest and lowest current under the IB marker, read as exactly 0 or 1 so that
+  * off the marker the masks push the value out of the way
+  let inside = v(mk_ib$pixel) gt 0.5
+  let masked = i(vbolo$pixel) * inside - (1 - inside)
+  let extreme = maximum(masked)
+  echo "ib_max$pixel = $&extreme" >> cell_integrals.txt
+  let masked = i(vbolo$pixel) * inside + (1 - inside)
+  let extreme = minimum(masked)
+  echo "ib_min$pixel = $&extreme" >> cell_integrals.txt
   let integral = integ(v(mk_zero$pixel))
   let total = integral[last]
   echo "time_zero$pixel = $&total" >> cell_integrals.txt

@@ -16,7 +16,7 @@ module cell_host (
     // Pedestal registers by section: 2 mV, 0.5 K of cooling and 20 us of self-heating
     localparam int PEDESTAL [4] = '{111, 110, 112, 116};
 
-    typedef enum int {SEARCHING, RUN_ZERO, RUN_HOT, RUN_COLD, FINISHED} stage_t;
+    typedef enum int {SEARCHING, RUN_ZERO, RUN_HOT, RUN_COLD, RUN_DARK, FINISHED} stage_t;
 
     wire        clk    = din[0];
     wire        acq    = din[1];
@@ -73,12 +73,12 @@ module cell_host (
     int          unders = 0;
     int          results [3][2];
     logic [1:0]  seen [3];
-    int          ib_steps [2];
 
-    // Markers for the testbench's averages, told apart by the pixel's select line
+    // Markers for the testbench's averages, told apart by the pixel's select line. IB is read
+    // in a slot with the scene 3 K cold, where the injection device is cut off and the
+    // bolometer carries IB alone, over the same steps as the 0 K slot's integration.
     logic mark_ib, mark_zero;
-    assign mark_ib = (stage == SEARCHING) && |sel[1:0] && !acq_en &&
-                     (ib_steps[0] >= 16 || ib_steps[1] >= 16);
+    assign mark_ib = (stage == RUN_DARK) && |sel[1:0] && int_en;
     assign mark_zero = (stage == RUN_ZERO) && |sel[1:0] && int_en;
 
     assign dout = {mark_zero, mark_ib, fail, done, pause, scene_cold, scene_hot, ramp_sel,
@@ -88,14 +88,6 @@ module cell_host (
     initial begin
         for (int s = 0; s < 3; s++)
             seen[s] = 2'b00;
-        ib_steps[0] = 0;
-        ib_steps[1] = 0;
-    end
-
-    // Count the steps each pixel has been selected in a search
-    always @(posedge clk) begin
-        for (int p = 0; p < 2; p++)
-            ib_steps[p] <= sel[p] ? ib_steps[p] + 1 : 0;
     end
 
     // Plan the next frame while the clock is paused
@@ -124,6 +116,11 @@ module cell_host (
                 scene_hot = 1'b0;
                 scene_cold = 1'b1;
             end
+            RUN_COLD: begin
+                // Both scene bits high: 3 K cold
+                stage = RUN_DARK;
+                scene_hot = 1'b1;
+            end
             default: stage = FINISHED;
         endcase
     endtask
@@ -151,7 +148,7 @@ module cell_host (
         end
         if (misses + overs + unders > 0)
             fail = 1'b1;
-        $display("search_frames = %0d", frames - 4);
+        $display("search_frames = %0d", frames - 5);
         $display("misses = %0d", misses);
         $display("overs = %0d", overs);
         $display("unders = %0d", unders);
@@ -175,10 +172,11 @@ module cell_host (
         load_pixel = (edges == 5) ? 4'd1 : 4'd0;
         load_code = hint[(edges == 5) ? 1 : 0];
 
+        // The 3 K cold slot is expected to read under, so only a miss counts there
         if (rst_n && (code_valid || miss || over || under)) begin
             if (miss) misses++;
-            if (over) overs++;
-            if (under) unders++;
+            if (over && stage != RUN_DARK) overs++;
+            if (under && stage != RUN_DARK) unders++;
             if (stage >= RUN_ZERO && stage <= RUN_COLD && pixel < 2 && code_valid) begin
                 results[stage - RUN_ZERO][pixel[0]] = int'(code);
                 seen[stage - RUN_ZERO][pixel[0]] = 1'b1;

@@ -1,207 +1,361 @@
-* Rajir held-bias error, 2.08 ms after the hold opens
+* Rajir held-bias error: acquired in the search, held after the transfer and 2.08 ms
+
+.include spice/rajir_core.spice
 
 * Take the section's IB and pedestal, and RB at the corner's temperature
 .param ib_nominal = {ibsec == 0 ? 0.734u : ibsec == 1 ? 1.162u : ibsec == 2 ? 1.740u : 2.489u}
-.param pedestal = {(ibsec == 0 ? 111 : ibsec == 1 ? 110 : ibsec == 2 ? 112 : 116) * 97.65625u}
+.param pedestal_codes = {ibsec == 0 ? 111 : ibsec == 1 ? 110 : ibsec == 2 ? 112 : 116}
 .param rb = {200k * exp(1800 * (1 / (temper + 273.15) - 1 / 300))}
 
-.param t_open = 10u
-
-* Supply the cell and its references
+* Supply the core and its references
 vdd vdd 0 {vdd}
 iamp vdd iamp 200n
 ramp vdd iamp 100meg
 iibref ibref 0 0.5u
 ribref ibref 0 100meg
 
-* Place the hold and the front end, with ammeters on the bolometer and on IS
-xbias vdd 0 iamp vbn vbpc rajir_bias
-xhold vdd 0 ramp_bias hold phi_b rajir_hold
-xbdi vdd 0 hold in x vbn ota_en acq_en acq rajir_bdi
-xib vdd 0 ibref ibsec[3] ibsec[2] ibsec[1] ibsec[0] in rajir_ibsrc
-vis xmir x 0
-xmirror vdd xmir imir vbpc rajir_mirror
-xpix vdd 0 sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8] sel[7] sel[6] sel[5] sel[4]
-+ sel[3] sel[2] sel[1] sel[0] pix[15] pix[14] pix[13] pix[12] pix[11] pix[10] pix[9] pix[8]
-+ pix[7] pix[6] pix[5] pix[4] pix[3] pix[2] pix[1] pix[0] in rajir_pixsel
-cacq acq 0 5f
+xcore vdd 0 ibref iamp ibsec[3] ibsec[2] ibsec[1] ibsec[0] in ramp_bias ramp_conv
++ phi_b ota_en acq_en int_rst int_en cmp_en acq cmp rajir_core
+
+* Pixel: one select switch on to the bolometer, and the other fifteen as one wide switch
+* that is off, for their leakage
+xsel in sel_on pix 0 sg13_lv_nmos w=2u l=0.25u ng=1 m=1
+vbolo pix bolo 0
+rbolo bolo 0 200k
+cbolo pix 0 30f
+xidle in 0 idle 0 sg13_lv_nmos w=30u l=0.25u ng=1 m=1
+ridle idle 0 {rb}
 cwire in 0 40f
 
-* Load the mirror with the integrator's input level
-vint imir_a 0 0.25
-rint imir_a imir 1k
+* Load the decisions and park the integrator and comparator
+cacq acq 0 10f
+ccmp cmp 0 10f
+vconv ramp_conv 0 0
+vrst rst_a 0 {vdd}
+rrst rst_a int_rst 1k
+vint int_a 0 0
+rint int_a int_en 1k
+vcmp cmp_a 0 0
+rcmp cmp_a cmp_en 1k
 
-* Model the bolometers as resistors, pixel 0 selected; the control section trims rbolo
-vbolo pix[0] bolo 0
-rbolo bolo 0 200k
-cbolo pix[0] 0 30f
-ridle1 pix[1] 0 {rb}
-ridle2 pix[2] 0 {rb}
-ridle3 pix[3] 0 {rb}
-ridle4 pix[4] 0 {rb}
-ridle5 pix[5] 0 {rb}
-ridle6 pix[6] 0 {rb}
-ridle7 pix[7] 0 {rb}
-ridle8 pix[8] 0 {rb}
-ridle9 pix[9] 0 {rb}
-ridle10 pix[10] 0 {rb}
-ridle11 pix[11] 0 {rb}
-ridle12 pix[12] 0 {rb}
-ridle13 pix[13] 0 {rb}
-ridle14 pix[14] 0 {rb}
-ridle15 pix[15] 0 {rb}
-
-* Drive the bias ramp as a DAC behind 1 kohm and 1 pF: the held level, which the control
-* section sets on vlevel, then 0.20 V from 11 us, 1 us after opening; braces are not
-* expanded inside this source, so the time is written out
-vlevel level 0 0.3
-bramp ramp_a 0 v = v(level) + (0.2 - v(level)) * min(max((time - 11u) / 2n, 0), 1)
+* Bias ramp: a DAC of the count behind 1 kohm and 1 pF; the control section writes the
+* staircase of the search and of the two transfers into vdac
+vdac ramp_a 0 pwl(0 0.2 1 0.2)
 rramp ramp_a ramp_bias 1k
 cramp ramp_bias 0 1p
 
-* Drive the controls through 1 kohm with 2 ns edges: phi_b falls at t_open, OTA on, digitiser off
-vphi phi_a 0 pwl(0 {vdd} {t_open} {vdd} {t_open + 2n} 0)
+* Controls through 1 kohm with 2 ns edges, each written by the control section
+vphi phi_a 0 pwl(0 0 1 0)
 rphi phi_a phi_b 1k
-vota ota_a 0 {vdd}
+vota ota_a 0 pwl(0 0 1 0)
 rota ota_a ota_en 1k
-vacq acq_a 0 0
+vacq acq_a 0 pwl(0 0 1 0)
 racq acq_a acq_en 1k
-vsec0 sec_a0 0 {ibsec == 0 ? vdd : 0}
+vsel sel_a 0 pwl(0 0 1 0)
+rsel sel_a sel_on 1k
+vsec0 sec_a0 0 pwl(0 0 1 0)
 rsec0 sec_a0 ibsec[0] 1k
-vsec1 sec_a1 0 {ibsec == 1 ? vdd : 0}
+vsec1 sec_a1 0 pwl(0 0 1 0)
 rsec1 sec_a1 ibsec[1] 1k
-vsec2 sec_a2 0 {ibsec == 2 ? vdd : 0}
+vsec2 sec_a2 0 pwl(0 0 1 0)
 rsec2 sec_a2 ibsec[2] 1k
-vsec3 sec_a3 0 {ibsec == 3 ? vdd : 0}
+vsec3 sec_a3 0 pwl(0 0 1 0)
 rsec3 sec_a3 ibsec[3] 1k
-vsel sel_on 0 {vdd}
-rsel0 sel_on sel[0] 1k
-rsel1 0 sel[1] 1k
-rsel2 0 sel[2] 1k
-rsel3 0 sel[3] 1k
-rsel4 0 sel[4] 1k
-rsel5 0 sel[5] 1k
-rsel6 0 sel[6] 1k
-rsel7 0 sel[7] 1k
-rsel8 0 sel[8] 1k
-rsel9 0 sel[9] 1k
-rsel10 0 sel[10] 1k
-rsel11 0 sel[11] 1k
-rsel12 0 sel[12] 1k
-rsel13 0 sel[13] 1k
-rsel14 0 sel[14] 1k
-rsel15 0 sel[15] 1k
 
-* Probes for the control section: the pixel's RB, the pedestal and CB at this corner
+* Probes for the control section: the pixel's RB, IB and the pedestal at this corner
 vrb rb_probe 0 1
 rrb rb_probe 0 {rb}
-vped ped_probe 0 {pedestal}
+vped ped_probe 0 {pedestal_codes}
 vibn ib_probe 0 {ib_nominal}
-vcb cb_probe 0 {cap_carea * 31.6 * 31.6 + 40e-18 * 4 * 31.6}
+vsecp sec_probe 0 {ibsec}
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 
-* Read the corner's levels once; values cross analyses as variables, since each analysis
-* starts a new plot and vectors stay behind in the old one
+* Read the corner's values once; values cross analyses as variables
 op
 let value = -1 / i(vrb)
 set rb_nominal = "$&value"
 let value = v(ped_probe)
-set ped_v = "$&value"
-let value = v(cb_probe)
-set cb_f = "$&value"
+set ped = "$&value"
+let value = v(ib_probe)
+set ib_v = "$&value"
+let value = v(sec_probe)
+set section = "$&value"
+let value = v(vdd)
+set vdd_v = "$&value"
 
-* Held levels at the ends of the section's window: RB -10 % and +10 %, plus the pedestal
-let value = 0.9 * $rb_nominal * v(ib_probe) + $ped_v
-set level_0 = "$&value"
-let value = 1.1 * $rb_nominal * v(ib_probe) + $ped_v
-set level_1 = "$&value"
-set ok = 0
+* Step of 0.25 us and the bias LSB. The search window starts at step 136 with two steps
+* a code and centres on step 200, 50 us after IB on. A windowed transfer starts 16 codes
+* low, dwells 8 steps on its target and opens half a step later.
+set lsb = 97.65625e-6
+set step = 0.25e-6
+set edge = 2e-9
+set t_search = 10e-6
+set t_previous = 85e-6
+set t_transfer = 110e-6
 
-foreach k 0 1
-  * Hold the level and trim the bolometer until IS is the pedestal over RB, as in a slot
-  if $k = 0
-    set level_k = $level_0
+* Times of the control edges
+let value = $t_search + $edge
+set t_search_e = "$&value"
+let value = $t_search + 267 * $step
+set t_done = "$&value"
+let value = $t_done + $edge
+set t_done_e = "$&value"
+let value = $t_search + 120 * $step
+set t_acq = "$&value"
+let value = $t_acq + $edge
+set t_acq_e = "$&value"
+let value = $t_search + 264 * $step
+set t_acq_off = "$&value"
+let value = $t_acq_off + $edge
+set t_acq_off_e = "$&value"
+let value = $t_search + 267.5 * $step
+set t_phi_done = "$&value"
+let value = $t_phi_done + $edge
+set t_phi_done_e = "$&value"
+let value = $t_previous + $edge
+set t_previous_e = "$&value"
+let value = $t_previous + 0.5 * $step
+set t_phi_previous = "$&value"
+let value = $t_phi_previous + $edge
+set t_phi_previous_e = "$&value"
+let value = $t_previous + 24.5 * $step
+set t_open_previous = "$&value"
+let value = $t_open_previous + $edge
+set t_open_previous_e = "$&value"
+let value = $t_transfer + 0.5 * $step
+set t_phi_transfer = "$&value"
+let value = $t_phi_transfer + $edge
+set t_phi_transfer_e = "$&value"
+let value = $t_transfer + 24.5 * $step
+set t_open = "$&value"
+let value = $t_open + $edge
+set t_open_e = "$&value"
+let value = $t_transfer + 25 * $step
+set t_settle = "$&value"
+let value = $t_settle + $edge
+set t_settle_e = "$&value"
+let value = $t_search + 202 * $step - $edge
+set t_acquired = "$&value"
+let value = $t_open + 1e-6
+set t_opened = "$&value"
+let value = $t_open + 2.08e-3
+set t_held = "$&value"
+let value = $t_held + 10e-6
+set t_end = "$&value"
+
+* Decided codes at the ends of the section's window: RB -10 % and +10 %
+let value = floor((0.9 * $rb_nominal * $ib_v - 0.2) / $lsb + 0.5)
+set code_0 = "$&value"
+let value = floor((1.1 * $rb_nominal * $ib_v - 0.2) / $lsb + 0.5)
+set code_1 = "$&value"
+
+* Trim both levels first: an operating point after a long transient does not converge here
+foreach level 0 1
+  if $level = 0
+    set code = $code_0
+    set previous = $code_1
   else
-    set level_k = $level_1
+    set code = $code_1
+    set previous = $code_0
   end
-  alter vlevel dc = $level_k
-  save all
-  let value = $rb_nominal * (0.9 + 0.2 * $k)
+  let value = $code + $ped
+  set target = "$&value"
+  let value = 0.2 + $target * $lsb
+  set target_v = "$&value"
+
+  * Hold the target with every block on, the digitiser off and the corner's section
+  compose pts values 0 $target_v 1 $target_v
+  alter @vdac[pwl] = pts
+  compose high values 0 $vdd_v 1 $vdd_v
+  compose low values 0 0 1 0
+  alter @vphi[pwl] = high
+  alter @vota[pwl] = high
+  alter @vsel[pwl] = high
+  alter @vacq[pwl] = low
+  alter @vsec0[pwl] = low
+  alter @vsec1[pwl] = low
+  alter @vsec2[pwl] = low
+  alter @vsec3[pwl] = low
+  if $section = 0
+    alter @vsec0[pwl] = high
+  end
+  if $section = 1
+    alter @vsec1[pwl] = high
+  end
+  if $section = 2
+    alter @vsec2[pwl] = high
+  end
+  if $section = 3
+    alter @vsec3[pwl] = high
+  end
+
+  * Trim the bolometer until IS is the pedestal over RB, as in a slot. IB is what the
+  * bolometer carries with the OTA off, which cuts the injection device off.
+  let value = $rb_nominal * (0.9 + 0.2 * $level)
   set rb_pixel = "$&value"
-  let value = $ped_v / $rb_pixel
-  set is_target = "$&value"
   alter rbolo = $rb_pixel
-  repeat 4
+  alter @vota[pwl] = low
+  op
+  let value = i(vbolo)
+  set ib_here = "$&value"
+  compose high values 0 $vdd_v 1 $vdd_v
+  alter @vota[pwl] = high
+  repeat 5
     op
-    let value = v(bolo) / (i(vbolo) + $is_target - i(vis))
-    set rb_next = "$&value"
-    alter rbolo = $rb_next
+    let value = v(bolo) / ($ib_here + $ped * $lsb / $rb_pixel)
+    set rb_pixel = "$&value"
+    alter rbolo = $rb_pixel
   end
   op
-  let is_na = i(vis) * 1e9
-  let is_error = abs(i(vis) / $is_target - 1)
-  if $k = 0
-    echo "is_low_na = $&is_na"
+  let is_amp = i(vbolo) - $ib_here
+  let is_na = is_amp * 1e9
+  echo "is_level{$level}_na = $&is_na"
+  let value = abs(is_amp / ($ped * $lsb / $rb_pixel) - 1)
+  if $level = 0
+    set is_error_0 = "$&value"
+    set rb_pixel_0 = $rb_pixel
   else
-    echo "is_high_na = $&is_na"
+    set is_error_1 = "$&value"
+    set rb_pixel_1 = $rb_pixel
   end
-  if is_error > 0.05
-    echo "hold bench: IS missed its target by more than 5 %"
-  else
-    let value = $ok + 1
-    set ok = "$&value"
-  end
-
-  * Open the hold and wait a slot
-  save v(ramp_bias) v(hold) @n.xhold.xmd.nsg13_lv_nmos[ige] @n.xhold.xmd.nsg13_lv_nmos[ibe]
-  + @n.xhold.xms.nsg13_lv_nmos[ide] @n.xhold.xms.nsg13_lv_nmos[ijd] @n.xbdi.xm2.nsg13_lv_pmos[ige]
-  tran 100n 2.1m 0 1u
-  meas tran v_open find v(ramp_bias) at=9.9u
-  meas tran v_early find v(hold) at=20u
-  meas tran v_late find v(hold) at=2.09m
-  let value = (v_open - v_late) * 1000
-  if $k = 0
-    set error_0 = "$&value"
-  else
-    set error_1 = "$&value"
-  end
-
-  * Keep each device's current into the hold node, 10 us after opening
-  meas tran dummy_gate find @n.xhold.xmd.nsg13_lv_nmos[ige] at=20u
-  meas tran dummy_bulk find @n.xhold.xmd.nsg13_lv_nmos[ibe] at=20u
-  meas tran switch_drain find @n.xhold.xms.nsg13_lv_nmos[ide] at=20u
-  meas tran switch_junction find @n.xhold.xms.nsg13_lv_nmos[ijd] at=20u
-  meas tran ota_gate find @n.xbdi.xm2.nsg13_lv_pmos[ige] at=20u
-  let i_dummy_gate_pa = dummy_gate * 1e12
-  let i_switch_pa = -(switch_drain + switch_junction) * 1e12
-  let i_ota_gate_pa = ota_gate * 1e12
-  let i_junction_pa = (dummy_bulk + switch_junction) * 1e12
-  let i_total_pa = i_dummy_gate_pa + i_switch_pa + i_ota_gate_pa + i_junction_pa
-  let i_droop_pa = $cb_f * (v_late - v_early) / 2.07m * 1e12
 end
 
-* Report only when both levels ran in regulation; the currents are those of the high level
-if $ok = 2
-  let error_low_mv = $error_0
-  let error_high_mv = $error_1
-  if abs(error_low_mv) > abs(error_high_mv)
-    let error_mv = error_low_mv
+set ok = 0
+foreach level 0 1
+  if $level = 0
+    set code = $code_0
+    set previous = $code_1
+    set is_error = $is_error_0
+    alter rbolo = $rb_pixel_0
   else
-    let error_mv = error_high_mv
+    set code = $code_1
+    set previous = $code_0
+    set is_error = $is_error_1
+    alter rbolo = $rb_pixel_1
   end
-  echo "level_low_v = $level_0"
-  echo "level_high_v = $level_1"
-  echo "error_low_mv = $&error_low_mv"
-  echo "error_high_mv = $&error_high_mv"
-  echo "error_mv = $&error_mv"
-  echo "i_dummy_gate_pa = $&i_dummy_gate_pa"
-  echo "i_switch_pa = $&i_switch_pa"
-  echo "i_ota_gate_pa = $&i_ota_gate_pa"
-  echo "i_junction_pa = $&i_junction_pa"
-  echo "i_total_pa = $&i_total_pa"
-  echo "i_droop_pa = $&i_droop_pa"
+  let value = $code + $ped
+  set target = "$&value"
+
+
+  * Controls of the search, the previous pixel's transfer and this transfer. The hold
+  * tracks the parked ramp before the search, so the run starts from a defined level.
+  compose pts values 0 0 $t_search 0 $t_search_e $vdd_v $t_done $vdd_v $t_done_e 0 $t_settle 0 $t_settle_e $vdd_v
+  alter @vsel[pwl] = pts
+  if $section = 0
+    alter @vsec0[pwl] = pts
+  end
+  if $section = 1
+    alter @vsec1[pwl] = pts
+  end
+  if $section = 2
+    alter @vsec2[pwl] = pts
+  end
+  if $section = 3
+    alter @vsec3[pwl] = pts
+  end
+  compose pts values 0 0 $t_search 0 $t_search_e $vdd_v $t_done $vdd_v $t_done_e 0 $t_previous 0 $t_previous_e $vdd_v
+  alter @vota[pwl] = pts
+  compose pts values 0 0 $t_acq 0 $t_acq_e $vdd_v $t_acq_off $vdd_v $t_acq_off_e 0
+  alter @vacq[pwl] = pts
+  compose pts values 0 $vdd_v $t_phi_done $vdd_v $t_phi_done_e 0 $t_phi_previous 0 $t_phi_previous_e $vdd_v $t_open_previous $vdd_v $t_open_previous_e 0 $t_phi_transfer 0 $t_phi_transfer_e $vdd_v $t_open $vdd_v $t_open_e 0
+  alter @vphi[pwl] = pts
+
+  * Staircase: the search window around the code, the previous pixel's transfer to the
+  * other end of the section's window, then this pixel's transfer, a count each step
+  let points = vector(2400) * 0
+  let n = 0
+  let count = 0
+  let t_edge = $t_search
+  let j = 0
+  while j lt 268
+    let now = $code - 32
+    if j ge 136
+      let now = $code - 32 + floor((j - 136) / 2)
+    end
+    if j ge 264
+      let now = $code + 31
+    end
+    if j ge 267
+      let now = 0
+    end
+    let points[n] = t_edge
+    let points[n + 1] = 0.2 + count * $lsb
+    let points[n + 2] = t_edge + 1e-9
+    let points[n + 3] = 0.2 + now * $lsb
+    let n = n + 4
+    let count = now
+    let t_edge = t_edge + $step
+    let j = j + 1
+  end
+  foreach slot 0 1
+    if $slot = 0
+      let t_edge = $t_previous
+      let goal = $previous + $ped
+    else
+      let t_edge = $t_transfer
+      let goal = $target
+    end
+    let j = 0
+    while j lt 26
+      let now = goal - 16 + j
+      if j gt 16
+        let now = goal
+      end
+      if j eq 25
+        let now = 0
+      end
+      let points[n] = t_edge
+      let points[n + 1] = 0.2 + count * $lsb
+      let points[n + 2] = t_edge + 1e-9
+      let points[n + 3] = 0.2 + now * $lsb
+      let n = n + 4
+      let count = now
+      let t_edge = t_edge + $step
+      let j = j + 1
+    end
+  end
+  let points[n] = $t_end
+  let points[n + 1] = 0.2
+  let last = n + 1
+  let staircase = points[0, last]
+  alter @vdac[pwl] = staircase
+
+  * Run the search, both transfers and 2.08 ms of hold with the loop in regulation
+  save v(xcore.hold) v(ramp_bias)
+  tran 0.05u $t_end 0 0.25u
+  meas tran acquired find v(xcore.hold) at=$t_acquired
+  meas tran opened find v(xcore.hold) at=$t_opened
+  meas tran held find v(xcore.hold) at=$t_held
+  let error = (acquired + $ped * $lsb - held) * 1000
+  let opening = (acquired + $ped * $lsb - opened) * 1000
+  echo "opening_level{$level}_mv = $&opening"
+  echo "error_level{$level}_mv = $&error"
+  if $is_error lt 0.05
+    let value = error
+    if $level = 0
+      set error_0 = "$&value"
+    else
+      set error_1 = "$&value"
+    end
+    let value = $ok + 1
+    set ok = "$&value"
+  else
+    echo "hold bench: IS missed its target by more than 5 % at level $level"
+  end
+end
+
+* Report the larger error when both levels ran in regulation
+if $ok = 2
+  let e0 = $error_0
+  let e1 = $error_1
+  if abs(e0) gt abs(e1)
+    echo "error_mv = $error_0"
+  else
+    echo "error_mv = $error_1"
+  end
 end
 .endc
 .end

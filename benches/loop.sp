@@ -9,16 +9,18 @@ ramp2 vdd iamp2 100meg
 iibref ibref 0 0.5u
 ribref ibref 0 100meg
 
-* Open the loop with two copies of rajir_bdi at one operating point. In xbdi the OTA output
-* net is driven from vgate through rgate, open while the loop settles and 1 mohm for the AC
-* run, so v(in)/v(xbdi.out) is the follower with its real load. In xota the in pin is
-* driven, so v(xota.out)/v(in_ota) is the OTA with its own load. The loop gain is the
-* negative product of the two.
+* Open the loop at out, the port between rajir_ota and rajir_bdi, with two copies at one
+* operating point. In the first, out is driven from vgate through rgate, open while the
+* loop settles and 1 mohm for the AC run, so v(in)/v(out) is the follower with its real
+* load. In the second, the OTA's in pin is driven, so v(out_ota)/v(in_ota) is the OTA with
+* its own load. The loop gain is the negative product of the two.
 
 * Follower copy: the injection loop with its IB source, pixel switch, bolometer and mirror
 xbias vdd 0 iamp vbn vbpc rajir_bias
-xbdi vdd 0 hold in x vbn ota_en acq_en acq rajir_bdi
-xib vdd 0 ibref ibsec[3] ibsec[2] ibsec[1] ibsec[0] in rajir_ibsrc
+xota vdd 0 hold in vbn ota_en out rajir_ota
+xbdi vdd 0 in out vbn acq_en x acq rajir_bdi
+xib vdd 0 ibref ibsec[3] ibsec[2] ibsec[1] ibsec[0] ibout rajir_ibsrc
+vib ibout in 0
 vis xmir x 0
 xmirror vdd xmir imir vbpc rajir_mirror
 xpix vdd 0 sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8] sel[7] sel[6] sel[5] sel[4]
@@ -27,11 +29,12 @@ xpix vdd 0 sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8] sel[7] 
 cacq acq 0 5f
 cwire in 0 40f
 vgate gate_a 0 0
-rgate gate_a xbdi.out 1e15
+rgate gate_a out 1e15
 
-* OTA copy: in driven, x loaded by its own mirror
+* OTA copy: in driven, out loaded by an injection leaf whose x has its own mirror
 xbias2 vdd 0 iamp2 vbn2 vbpc2 rajir_bias
-xota vdd 0 hold in_ota x_ota vbn2 ota_en acq_en acq_ota rajir_bdi
+xota2 vdd 0 hold in_ota vbn2 ota_en out_ota rajir_ota
+xbdi2 vdd 0 in_ota out_ota vbn2 acq_en x_ota acq_ota rajir_bdi
 vin_ota in_ota 0 0.3
 xmirror2 vdd x_ota imir2 vbpc2 rajir_mirror
 cacq2 acq_ota 0 5f
@@ -136,13 +139,22 @@ foreach rb_k 130 200 383 610
   set rb_v = "$&value"
   alter rbolo = $rb_v
 
-  foreach full 0 1
+  foreach full 0 1 2
+    * Slot: IS at the pedestal and at full scale. Search: the trip digitiser on and IS
+    * at zero, where the replica closes the loop at the trip current.
+    alter vacq dc = 0
     if $full = 0
       set mode = ped
       let value = $codes * 97.65625u / $rb_v
-    else
+    end
+    if $full = 1
       set mode = fs
       let value = 180n
+    end
+    if $full = 2
+      set mode = trip
+      alter vacq dc = $vdd_v
+      let value = 0
     end
     set is_target = "$&value"
 
@@ -153,30 +165,48 @@ foreach rb_k 130 200 383 610
     save all
     let value = ($ib_v + $is_target) * $rb_v
     set hold_v = "$&value"
+    * Start from the IB measured here: below the trip the search case responds to nothing
+    alter vhold dc = $hold_v
+    op
+    let value = (i(vib) + $is_target) * $rb_v
+    set hold_v = "$&value"
+
+    * Trim on the injection current in a slot, and in the search on what the bolometer
+    * draws beyond IB, since the replica's current returns through the sink
     repeat 8
       alter vhold dc = $hold_v
       op
-      let value = $hold_v + ($is_target - i(vis)) * $rb_v
+      if $full = 2
+        let is_amp = i(vbolo) - i(vib)
+      else
+        let is_amp = i(vis)
+      end
+      let value = $hold_v + ($is_target - is_amp) * $rb_v
       set hold_v = "$&value"
     end
     alter vhold dc = $hold_v
     op
-    let is_na = i(vis) * 1e9
-    let is_error = abs(i(vis) / $is_target - 1)
+    if $full = 2
+      let is_amp = i(vbolo) - i(vib)
+    else
+      let is_amp = i(vis)
+    end
+    let is_na = is_amp * 1e9
+    let is_error = abs(is_amp - $is_target) / max(abs($is_target), 10n)
     echo "is_{$rb_k}k_{$mode}_na = $&is_na"
 
     * Open the loop at the operating point just found and write the loop gain
     if is_error < 0.02
-      let value = v(xbdi.out)
+      let value = v(out)
       alter vgate dc = $&value
       let value = v(in)
       alter vin_ota dc = $&value
       alter rgate = 1m
       alter vgate ac = 1
       alter vin_ota ac = 1
-      save v(in) v(xbdi.out) v(in_ota) v(xota.out)
+      save v(in) v(out) v(in_ota) v(out_ota)
       ac dec 40 10 100meg
-      let loop_gain = -(v(xota.out) / v(in_ota)) * (v(in) / v(xbdi.out))
+      let loop_gain = -(v(out_ota) / v(in_ota)) * (v(in) / v(out))
       let gain_re = real(loop_gain)
       let gain_im = imag(loop_gain)
       wrdata loop_{$rb_k}k_{$mode}.dat gain_re gain_im

@@ -17,7 +17,8 @@ ribref ibref 0 100meg
 xbias vdd 0 iamp vbn vbpc rajir_bias
 xib vdd 0 ibref ibsec[3] ibsec[2] ibsec[1] ibsec[0] ibout rajir_ibsrc
 vib ibout in 0
-xbdi vdd 0 hold in x vbn ota_en acq_en acq rajir_bdi
+xota vdd 0 hold in vbn ota_en gate rajir_ota
+xbdi vdd 0 in gate vbn acq_en x acq rajir_bdi
 xmirror vdd x imir vbpc rajir_mirror
 xpix vdd 0 sel[15] sel[14] sel[13] sel[12] sel[11] sel[10] sel[9] sel[8] sel[7] sel[6] sel[5] sel[4]
 + sel[3] sel[2] sel[1] sel[0] pix[15] pix[14] pix[13] pix[12] pix[11] pix[10] pix[9] pix[8]

@@ -3,10 +3,12 @@
 
 module rajir_seq #(
     parameter int SLOT_STEPS   = 8320,
-    parameter int SEARCH_MID   = 120,
+    parameter int SEARCH_MID   = 200,
     parameter int ACQ_LEAD     = 16,
     parameter int OTA_LEAD     = 16,
-    parameter int SETTLE_STEPS = 40,
+    parameter int SETTLE_STEPS = 120,
+    parameter int XFER_DWELL   = 8,
+    parameter int ACQ_LATENCY  = 12,
     parameter int INTEG_STEPS  = 160,
     parameter int CONV_LEAD    = 8,
     parameter int RECENTRE     = 4
@@ -131,7 +133,8 @@ module rajir_seq #(
     logic [12:0] slot_target;
     logic [11:0] slot_win_lo;
     assign upcoming = (phase == IDLE) ? 4'd0 : next_pixel;
-    assign slot_target = 13'(bias_code[pixel]) + 13'(pedestal[8*ibsec_in +: 8]);
+    // The search decides late by about ACQ_LATENCY codes, so the transfer takes them back
+    assign slot_target = 13'(bias_code[pixel]) + 13'(pedestal[8*ibsec_in +: 8]) - 13'(ACQ_LATENCY);
     assign slot_win_lo = (bias_code[pixel] < 12'd32) ? 12'd0 :
                          (bias_code[pixel] > 12'(4096 - CODES + 32)) ? 12'(4096 - CODES) :
                          bias_code[pixel] - 12'd32;
@@ -290,14 +293,15 @@ module rajir_seq #(
                 end
 
                 XFER: begin
-                    // Sample the bias ramp at code + pedestal
+                    // Sample the bias ramp at code + pedestal. A windowed transfer holds the
+                    // count on the target for a dwell, so the hold settles through a weak switch.
                     ramp_sel <= 1'b0;
                     sel      <= '0;
                     ibsec    <= '0;
-                    count    <= step[11:0];
-                    phi_b_q  <= (step < target);
+                    count    <= (win && step > target) ? target[11:0] : step[11:0];
+                    phi_b_q  <= win ? (step < target + 13'(XFER_DWELL)) : (step < target);
                     ota_en   <= (step + 13'(OTA_LEAD) >= target);
-                    if ((win && step == target) || step == 13'd4095) begin
+                    if ((win && step == target + 13'(XFER_DWELL)) || step == 13'd4095) begin
                         step  <= '0;
                         phase <= SETTLE;
                     end

@@ -21,8 +21,10 @@ def integrals(error0_mv=0.5, error1_mv=-1.2, phase_current=1e-6):
     for pixel, (resistance, error_mv) in enumerate(((180e3, error0_mv), (220e3, error1_mv))):
         bias_current = 1.74e-6
         signal = (pedestal * lsb + error_mv * 1e-3) / resistance
-        values[f"time_ib{pixel}"] = 14e-6
-        values[f"charge_ib{pixel}"] = bias_current * 14e-6
+        values[f"time_ib{pixel}"] = 40e-6
+        values[f"charge_ib{pixel}"] = bias_current * 40e-6
+        values[f"ib_max{pixel}"] = bias_current + 0.05e-9
+        values[f"ib_min{pixel}"] = bias_current - 0.05e-9
         values[f"time_zero{pixel}"] = 40e-6
         values[f"charge_zero{pixel}"] = (bias_current + signal) * 40e-6
         values[f"ohm_seconds_zero{pixel}"] = resistance * 40e-6
@@ -71,6 +73,24 @@ class CellFigures(unittest.TestCase):
             values[name] = value
             with self.assertRaises(cell_figures.FigureError):
                 cell_figures.figures(values)
+
+    def test_step_under_ib_marker_raises(self):
+        print("cell figures: a step in the current under the IB marker")
+        values = integrals()
+        values["ib_max1"] = values["ib_min1"] + 24e-9
+        with self.assertRaises(cell_figures.FigureError):
+            cell_figures.figures(values)
+        values = integrals()
+        values["ib_max0"] = values["ib_min0"] + 1.5e-9
+        with self.assertRaises(cell_figures.FigureError):
+            cell_figures.figures(values)
+
+    def test_inverted_ib_extremes_raise(self):
+        print("cell figures: IB extremes in the wrong order")
+        values = integrals()
+        values["ib_max0"], values["ib_min0"] = values["ib_min0"], values["ib_max0"]
+        with self.assertRaises(cell_figures.FigureError):
+            cell_figures.figures(values)
 
     def test_empty_marker_raises(self):
         print("cell figures: a marker that never asserted")

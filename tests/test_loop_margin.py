@@ -96,6 +96,22 @@ class ToolTest(unittest.TestCase):
                 self.assertAlmostEqual(figures["pm_b_deg"], expected, delta=0.3)
                 self.assertGreater(figures["pm_a_deg"], figures["pm_b_deg"] + 10)
 
+    def test_search_and_slot_margins_apart(self):
+        print("search and slot margins reported apart, the lower as the figure", file=sys.stderr)
+        wide = wrdata_text(two_pole(30, 1e3, 1e6))
+        narrow = wrdata_text(two_pole(300, 1e3, 300e3))
+        _, low = exact_crossing(300, 1e3, 300e3)
+        _, high = exact_crossing(30, 1e3, 1e6)
+        for slot, search in ((wide, narrow), (narrow, wide)):
+            with tempfile.TemporaryDirectory() as folder:
+                code, figures = self.run_tool(folder, {"610k_fs": slot, "610k_trip": search},
+                                              ["610k_fs", "610k_trip"])
+                self.assertEqual(code, 0)
+                self.assertAlmostEqual(figures["pm_deg"], low, delta=0.3)
+                expected_slot, expected_search = (high, low) if slot is wide else (low, high)
+                self.assertAlmostEqual(figures["pm_slot_deg"], expected_slot, delta=0.3)
+                self.assertAlmostEqual(figures["pm_search_deg"], expected_search, delta=0.3)
+
     def test_missing_file_fails(self):
         print("missing case file", file=sys.stderr)
         with tempfile.TemporaryDirectory() as folder:

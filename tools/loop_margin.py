@@ -7,7 +7,10 @@ import math
 import os
 import sys
 
-CASES = ["130k_ped", "130k_fs", "200k_ped", "200k_fs", "383k_ped", "383k_fs", "610k_ped", "610k_fs"]
+CASES = [f"{rb}_{mode}" for rb in ("130k", "200k", "383k", "610k") for mode in ("ped", "fs", "trip")]
+
+# Cases of the search, where the trip digitiser closes the loop through the replica
+SEARCH_SUFFIX = "_trip"
 
 
 class MarginError(Exception):
@@ -100,6 +103,10 @@ def main(argv=None):
         print(f"t0_{case}_db = {dc_gain:.2f}")
     worst = min(results, key=lambda case: results[case][1])
     slowest = min(results, key=lambda case: results[case][0])
+    for name, keep in (("slot", False), ("search", True)):
+        group = [case for case in results if case.endswith(SEARCH_SUFFIX) == keep]
+        if group:
+            print(f"pm_{name}_deg = {min(results[case][1] for case in group):.2f}")
     print(f"pm_deg = {results[worst][1]:.2f}")
     print(f"fu_min_khz = {results[slowest][0] / 1e3:.1f}")
     return 0

@@ -43,8 +43,8 @@ C {lab_pin.sym} -300 -610 0 1 {name=l21 lab=dgu}
 C {lab_pin.sym} -340 -580 0 0 {name=l22 lab=ph}
 C {lab_pin.sym} -300 -550 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -300 -580 0 1 {name=l24 lab=vss}
-T {Dummy drive: three stacked NMOS followers lift dg to about vdd - 0.27 V at fast_hot,} -900 -380 0 0 0.25 0.25 {}
-T {which keeps the dummy's tunnelling under 0.3 pA; a wide MDL leaks enough to hold that level.} -900 -355 0 0 0.2 0.2 {}
+T {Dummy drive: three stacked NMOS followers lift dg to a reduced level.} -900 -380 0 0 0.25 0.25 {}
+T {MDL, 10u wide, leaks enough to hold that level about 0.36 V below vdd at fast_hot, which keeps the dummy's tunnelling near 0.4 pA.} -900 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -860 -250 0 0 {name=MDU1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -840 -280 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -880 -250 0 0 {name=l26 lab=dgu}
@@ -60,35 +60,32 @@ C {lab_pin.sym} -840 -80 0 1 {name=l33 lab=du2}
 C {lab_pin.sym} -880 -50 0 0 {name=l34 lab=dgu}
 C {lab_pin.sym} -840 -20 0 1 {name=l35 lab=dg}
 C {lab_pin.sym} -840 -50 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 -50 0 0 {name=MDL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 -50 0 0 {name=MDL l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 -80 0 1 {name=l37 lab=dg}
 C {lab_pin.sym} -720 -50 0 0 {name=l38 lab=ph}
 C {lab_pin.sym} -680 -20 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -680 -50 0 1 {name=l40 lab=vss}
-T {Switch 0.3u/0.13u: minimum length leaks least here (reverse short-channel effect);} -400 -380 0 0 0.25 0.25 {}
-T {drain on hold, so the device is not swapped while it holds. 250 kohm at 0.5 V, slow_cold.} -400 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -360 -200 0 0 {name=MS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Switch 0.6u/0.13u: minimum length leaks least here (reverse short-channel effect), and the} -400 -380 0 0 0.25 0.25 {}
+T {width keeps 3 sigma of threshold on. Drain on hold, so it is not swapped while it holds.} -400 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -360 -200 0 0 {name=MS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -340 -230 0 1 {name=l41 lab=hold}
 C {lab_pin.sym} -380 -200 0 0 {name=l42 lab=ph}
 C {lab_pin.sym} -340 -170 0 1 {name=l43 lab=ramp_bias}
 C {lab_pin.sym} -340 -200 0 1 {name=l44 lab=vss}
-T {Dummy 0.15u/0.13u, source and drain on hold} -220 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Dummy 0.3u/0.13u, source and drain on hold} -220 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -200 0 0 {name=MD l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=l45 lab=hold}
 C {lab_pin.sym} -220 -200 0 0 {name=l46 lab=dg}
 C {lab_pin.sym} -180 -170 0 1 {name=l47 lab=hold}
 C {lab_pin.sym} -180 -200 0 1 {name=l48 lab=vss}
-T {CB 31.6u x 31.6u: 1.50 pF nominal, 1.35 pF at bcs; hold on the top plate} 0 -380 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -200 0 0 {name=CB model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+T {CB in three plates over the free top layers of L2: 782 um2, 1.18 pF nominal, 1.06 pF at bcs} 0 -380 0 0 0.25 0.25 {}
+T {CB1 16.9u x 27u, CB2 18.7u x 14u, CB3 5.7u x 11.2u; hold on the top plates} 0 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 40 -200 0 0 {name=CB1 model=cap_cmim w=16.9u l=27u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 -230 0 1 {name=l49 lab=hold}
 C {lab_pin.sym} 40 -170 0 1 {name=l50 lab=vss}
-T {estimated wire load} 200 -260 0 0 0.25 0.25 {}
-C {capa.sym} 220 -200 0 0 {name=Cw_hold m=1 value=8f spiceprefix=none}
-C {lab_pin.sym} 220 -230 0 1 {name=l51 lab=hold}
-C {lab_pin.sym} 220 -170 0 1 {name=l52 lab=vss}
-C {capa.sym} 320 -200 0 0 {name=Cw_dg m=1 value=1f spiceprefix=none}
-C {lab_pin.sym} 320 -230 0 1 {name=l53 lab=dg}
-C {lab_pin.sym} 320 -170 0 1 {name=l54 lab=vss}
-C {capa.sym} 420 -200 0 0 {name=Cw_ph m=1 value=2f spiceprefix=none}
-C {lab_pin.sym} 420 -230 0 1 {name=l55 lab=ph}
-C {lab_pin.sym} 420 -170 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 160 -200 0 0 {name=CB2 model=cap_cmim w=18.7u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 160 -230 0 1 {name=l51 lab=hold}
+C {lab_pin.sym} 160 -170 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 280 -200 0 0 {name=CB3 model=cap_cmim w=5.7u l=11.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 280 -230 0 1 {name=l53 lab=hold}
+C {lab_pin.sym} 280 -170 0 1 {name=l54 lab=vss}
