@@ -21,9 +21,13 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc \
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all netlists rtl layout sim hold-leakage signoff test test-unit test-rtl clean
+CROSSINGS := ff_hot_low ss_cold_high ss_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs \
+             sf_cold_low fs_cold_low sf_hot_low fs_hot_low
+CROSSING_BENCHES := hold trip start loop linearity comparator
 
-all: netlists rtl layout
+.PHONY: all netlists rtl layout picture sim hold-leakage crossings signoff test test-unit test-rtl clean
+
+all: netlists rtl layout build/core/rajir_core.spice
 
 netlists: $(NETLISTS)
 
@@ -32,6 +36,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+# The core's schematic for its layout check: the leaves' netlists and the core
+build/core/rajir_core.spice: spice/rajir_core.spice $(filter-out build/xschem/rajir_pixsel.spice,$(NETLISTS))
+	@mkdir -p build/core
+	cat $^ > $@
 
 # Draw one layout with the kit's PCells
 layout: $(GDS)
@@ -43,6 +52,10 @@ build/gds/%.gds: layout/%.py layout/draw.py
 
 # The core's layout reads the leaves' own
 build/gds/rajir_core.gds: $(filter-out build/gds/rajir_core.gds,$(GDS))
+
+# Picture of the core for the documents
+picture: build/gds/rajir_core.gds
+	$(KLAYOUT) -r layout/picture.py
 
 # Sequencer and the cell testbench's host, compiled by Verilator for d_cosim
 rtl: build/rtl/host/cell_host.so
@@ -61,6 +74,19 @@ sim: all
 # Currents into the hold node by device, on the schematic
 hold-leakage: all
 	signoff sim $(CONFIG) hold_leakage --corner $(CORNER) --schematic
+
+# Each block's shortest testbench once at each crossing of the specification's ranges,
+# nominal devices, one run folder a corner; the verdict lines go to build/crossings/summary
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        echo "== $$bench at $$corner"; \
+	        signoff sim signoff/crossings/rajir.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; \
+	        grep -E "^(row|$$bench) " build/crossings/$$bench-$$corner.log; \
+	    done; \
+	done | tee build/crossings/summary
 
 # Run every configuration whole
 signoff: all

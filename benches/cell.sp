@@ -21,7 +21,7 @@ vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 iamp vref iamp 200n
 ramp vref iamp 100meg
-iibref ibref 0 0.5u
+iibref ibref 0 2u
 ribref ibref 0 100meg
 
 * Cell
@@ -199,15 +199,23 @@ foreach pixel 0 1
   let total = integral[last]
   echo "charge_ib$pixel = $&total" >> cell_integrals.txt
 
-  * Highest and lowest current under the IB marker, read as exactly 0 or 1 so that
-  * off the marker the masks push the value out of the way
+  * Mean current over the first and the second half of the IB marker, split at its
+  * centre in time; a step or a drift under the marker shows as a difference, while a
+  * spike at a control edge a few ns long does not
   let inside = v(mk_ib$pixel) gt 0.5
-  let masked = i(vbolo$pixel) * inside - (1 - inside)
-  let extreme = maximum(masked)
-  echo "ib_max$pixel = $&extreme" >> cell_integrals.txt
-  let masked = i(vbolo$pixel) * inside + (1 - inside)
-  let extreme = minimum(masked)
-  echo "ib_min$pixel = $&extreme" >> cell_integrals.txt
+  let part = integ(inside)
+  let integral = integ(time * inside)
+  let centre = integral[last] / part[last]
+  let early = inside * (time lt centre)
+  let late = inside * (time ge centre)
+  let integral = integ(i(vbolo$pixel) * early)
+  let part = integ(early)
+  let mean = integral[last] / part[last]
+  echo "ib_early$pixel = $&mean" >> cell_integrals.txt
+  let integral = integ(i(vbolo$pixel) * late)
+  let part = integ(late)
+  let mean = integral[last] / part[last]
+  echo "ib_late$pixel = $&mean" >> cell_integrals.txt
   let integral = integ(v(mk_zero$pixel))
   let total = integral[last]
   echo "time_zero$pixel = $&total" >> cell_integrals.txt

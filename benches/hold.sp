@@ -11,7 +11,7 @@
 vdd vdd 0 {vdd}
 iamp vdd iamp 200n
 ramp vdd iamp 100meg
-iibref ibref 0 0.5u
+iibref ibref 0 2u
 ribref ibref 0 100meg
 
 xcore vdd 0 ibref iamp ibsec[3] ibsec[2] ibsec[1] ibsec[0] in ramp_bias ramp_conv
@@ -44,22 +44,23 @@ vdac ramp_a 0 pwl(0 0.2 1 0.2)
 rramp ramp_a ramp_bias 1k
 cramp ramp_bias 0 1p
 
-* Controls through 1 kohm with 2 ns edges, each written by the control section
-vphi phi_a 0 pwl(0 0 1 0)
+* Controls through 1 kohm with 2 ns edges, each written by the control section; they start
+* with every block on, so that the first operating point has no floating node
+vphi phi_a 0 pwl(0 {vdd} 1 {vdd})
 rphi phi_a phi_b 1k
-vota ota_a 0 pwl(0 0 1 0)
+vota ota_a 0 pwl(0 {vdd} 1 {vdd})
 rota ota_a ota_en 1k
 vacq acq_a 0 pwl(0 0 1 0)
 racq acq_a acq_en 1k
-vsel sel_a 0 pwl(0 0 1 0)
+vsel sel_a 0 pwl(0 {vdd} 1 {vdd})
 rsel sel_a sel_on 1k
-vsec0 sec_a0 0 pwl(0 0 1 0)
+vsec0 sec_a0 0 pwl(0 {ibsec == 0 ? vdd : 0} 1 {ibsec == 0 ? vdd : 0})
 rsec0 sec_a0 ibsec[0] 1k
-vsec1 sec_a1 0 pwl(0 0 1 0)
+vsec1 sec_a1 0 pwl(0 {ibsec == 1 ? vdd : 0} 1 {ibsec == 1 ? vdd : 0})
 rsec1 sec_a1 ibsec[1] 1k
-vsec2 sec_a2 0 pwl(0 0 1 0)
+vsec2 sec_a2 0 pwl(0 {ibsec == 2 ? vdd : 0} 1 {ibsec == 2 ? vdd : 0})
 rsec2 sec_a2 ibsec[2] 1k
-vsec3 sec_a3 0 pwl(0 0 1 0)
+vsec3 sec_a3 0 pwl(0 {ibsec == 3 ? vdd : 0} 1 {ibsec == 3 ? vdd : 0})
 rsec3 sec_a3 ibsec[3] 1k
 
 * Probes for the control section: the pixel's RB, IB and the pedestal at this corner
@@ -241,9 +242,11 @@ foreach level 0 1
 
 
   * Controls of the search, the previous pixel's transfer and this transfer. The hold
-  * tracks the parked ramp before the search, so the run starts from a defined level.
-  compose pts values 0 0 $t_search 0 $t_search_e $vdd_v $t_done $vdd_v $t_done_e 0 $t_settle 0 $t_settle_e $vdd_v
+  * tracks the parked ramp and the pixel is selected before the search, so the run starts
+  * with no floating node.
+  compose pts values 0 $vdd_v $t_done $vdd_v $t_done_e 0 $t_settle 0 $t_settle_e $vdd_v
   alter @vsel[pwl] = pts
+  compose pts values 0 0 $t_search 0 $t_search_e $vdd_v $t_done $vdd_v $t_done_e 0 $t_settle 0 $t_settle_e $vdd_v
   if $section = 0
     alter @vsec0[pwl] = pts
   end

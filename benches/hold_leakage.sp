@@ -9,7 +9,7 @@
 vdd vdd 0 {vdd}
 iamp vdd iamp 200n
 ramp vdd iamp 100meg
-iibref ibref 0 0.5u
+iibref ibref 0 2u
 ribref ibref 0 100meg
 
 * Hold, open, with its node set by a source whose current is the sum of the devices'

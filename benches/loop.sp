@@ -6,7 +6,7 @@ iamp vdd iamp 200n
 ramp vdd iamp 100meg
 iamp2 vdd iamp2 200n
 ramp2 vdd iamp2 100meg
-iibref ibref 0 0.5u
+iibref ibref 0 2u
 ribref ibref 0 100meg
 
 * Open the loop at out, the port between rajir_ota and rajir_bdi, with two copies at one

@@ -10,7 +10,7 @@
 vdd vdd 0 {vdd}
 iamp vdd iamp 200n
 ramp vdd iamp 100meg
-iibref ibref 0 0.5u
+iibref ibref 0 2u
 ribref ibref 0 100meg
 
 * Place the blocks, with an ammeter on IB

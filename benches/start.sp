@@ -8,7 +8,7 @@
 vdd vdd 0 {vdd}
 iamp vdd iamp 200n
 ramp vdd iamp 100meg
-iibref ibref 0 0.5u
+iibref ibref 0 2u
 ribref ibref 0 100meg
 xbias vdd 0 iamp vbn vbpc rajir_bias
 
@@ -76,13 +76,13 @@ rsel12 0 sel[12] 1k
 rsel13 0 sel[13] 1k
 rsel14 0 sel[14] 1k
 rsel15 0 sel[15] 1k
-bsec0 sec_a0 0 v = {ibsec == 0} * v(sel_a)
+bsec0 sec_a0 0 v = {ibsec == 0 ? 1 : 0} * v(sel_a)
 rsec0 sec_a0 ibsec[0] 1k
-bsec1 sec_a1 0 v = {ibsec == 1} * v(sel_a)
+bsec1 sec_a1 0 v = {ibsec == 1 ? 1 : 0} * v(sel_a)
 rsec1 sec_a1 ibsec[1] 1k
-bsec2 sec_a2 0 v = {ibsec == 2} * v(sel_a)
+bsec2 sec_a2 0 v = {ibsec == 2 ? 1 : 0} * v(sel_a)
 rsec2 sec_a2 ibsec[2] 1k
-bsec3 sec_a3 0 v = {ibsec == 3} * v(sel_a)
+bsec3 sec_a3 0 v = {ibsec == 3 ? 1 : 0} * v(sel_a)
 rsec3 sec_a3 ibsec[3] 1k
 vota ota_a 0 pwl(0 {vdd} 341u {vdd} 341.002u 0 537u 0 537.002u {vdd})
 rota ota_a ota_en 1k

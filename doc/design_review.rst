@@ -175,3 +175,78 @@ Cases of the second review
      - sel stays low through the transfer and rises with IB at the start of
        the settle phase, so heating starts at the same point as in the search.
      - ``cell`` testbench at every corner. Covered.
+
+Review of the first cut
+-----------------------
+
+A review of the landed first cut re-ran the cell testbench with waveforms and ran small
+decks of its own. Its findings, and the items of the same review that concern the
+testbenches, are below. The figures of each covering run are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The IB marker of the cell testbench also covered the three steps after the search
+       window, where the injection device conducts, so IB read 2.7 nA high at slow_cold
+       and every bias error 1.3 to 1.8 mV too negative. Corrected, the errors were a
+       systematic +1.1 to +1.8 mV.
+     - Serious
+     - IB is read in a slot of its own with the scene 3 K cold, where the injection
+       device is cut off, over exactly the steps of the 0 K slot's integration; the figure
+       script fails when the current under the marker is not flat to 1 nA. The offset was
+       the search's latency: the sequencer takes ``ACQ_LATENCY`` codes back at the transfer
+       (design notes, Search latency).
+     - ``cell`` testbench at every corner and ``function_section_edge``; the test of
+       ``cell_figures`` with a 24 nA step under the marker.
+   * - F2
+     - The hold switch MS (0.3/0.13) barely conducts at the top of the window at
+       slow_cold and opens half a step after the windowed transfer's jump: -7.5 mV at
+       3 sigma of its threshold.
+     - Serious
+     - MS is 0.6/0.13 with its dummy 0.3/0.13, and a windowed transfer dwells 8 steps
+       (2 us) on its target before ``phi_b`` falls. The hold testbench replays the
+       search's staircase (acquired) and the transfer's, after the previous pixel's
+       transfer to the other end of the section, and holds 2.08 ms.
+     - ``hold`` testbench at every corner on the core, and the row
+       ``held_bias_mismatch`` (8 fixed-seed samples at slow_cold).
+   * - F3
+     - The output mirror starts every slot cut off: ``in`` floats towards vdd through the
+       transfer, the loop recovers slowly at a few nA, and x (about 0.7 pF of nine 4u/8u
+       gates) settles through a 4 to 14 us pole. -11 LSB at 9.3 nA.
+     - Serious
+     - The settle phase is 30 us (the search window's centre moved with it to 50 us after
+       IB on) and the mirror's units are 2u/4u, which puts x's pole near 1 us at 5 nA.
+     - Row ``mirror_start`` (testbench ``start``): an integration after a 200 us transfer
+       against one with the loop settled, IS of 5, 10, 15 and 20 nA, at every corner.
+   * - F4
+     - The noise row is out of reach with one sg13_lv gate on the hold.
+     - Serious
+     - A fourth attempt as the best trade: CB takes the free MIM area of the drawn core
+       (four plates) and the pair is the largest that keeps the held-bias error within
+       1 mV; the bound is in the design notes (Noise).
+     - ``noise`` testbench at every corner; ``make hold-leakage``.
+   * - F5
+     - The hold testbench read device currents by instance name, which extraction renames.
+     - Moderate
+     - The row's testbench reads node voltages and port currents only; the per-device
+       table is ``make hold-leakage``, on the schematic.
+     - ``hold`` testbench on the extracted core (``signoff/rajir_core.toml``).
+   * - F6
+     - The loop testbench drove ``out`` inside rajir_bdi, which an extracted leaf does not
+       offer.
+     - Moderate
+     - The OTA is its own leaf (``rajir_ota``); the loop is broken at the port ``out``
+       between it and ``rajir_bdi``, in the slot and in the search configuration.
+     - ``loop`` testbench at every corner (``pm_slot_deg``, ``pm_search_deg``).
+   * - F7
+     - The cell testbench started from ngspice's transient fallback.
+     - Minor
+     - See the design notes (Start of the cell testbench).
+     - ``cell`` testbench logs.

@@ -23,8 +23,8 @@ def integrals(error0_mv=0.5, error1_mv=-1.2, phase_current=1e-6):
         signal = (pedestal * lsb + error_mv * 1e-3) / resistance
         values[f"time_ib{pixel}"] = 40e-6
         values[f"charge_ib{pixel}"] = bias_current * 40e-6
-        values[f"ib_max{pixel}"] = bias_current + 0.05e-9
-        values[f"ib_min{pixel}"] = bias_current - 0.05e-9
+        values[f"ib_early{pixel}"] = bias_current + 0.05e-9
+        values[f"ib_late{pixel}"] = bias_current - 0.05e-9
         values[f"time_zero{pixel}"] = 40e-6
         values[f"charge_zero{pixel}"] = (bias_current + signal) * 40e-6
         values[f"ohm_seconds_zero{pixel}"] = resistance * 40e-6
@@ -75,21 +75,25 @@ class CellFigures(unittest.TestCase):
                 cell_figures.figures(values)
 
     def test_step_under_ib_marker_raises(self):
-        print("cell figures: a step in the current under the IB marker")
+        print("cell figures: a step in the current under the IB marker, up and down")
+        # Three steps of 24 nA after the window, inside a 14 us marker: the late half
+        # reads 24 nA x 0.75 / 7 higher
         values = integrals()
-        values["ib_max1"] = values["ib_min1"] + 24e-9
+        values["ib_late1"] = values["ib_early1"] + 24e-9 * 0.75 / 7
         with self.assertRaises(cell_figures.FigureError):
             cell_figures.figures(values)
         values = integrals()
-        values["ib_max0"] = values["ib_min0"] + 1.5e-9
+        values["ib_early0"] = values["ib_late0"] + 1.5e-9
         with self.assertRaises(cell_figures.FigureError):
             cell_figures.figures(values)
 
-    def test_inverted_ib_extremes_raise(self):
-        print("cell figures: IB extremes in the wrong order")
-        values = integrals()
-        values["ib_max0"], values["ib_min0"] = values["ib_min0"], values["ib_max0"]
-        with self.assertRaises(cell_figures.FigureError):
+    def test_flat_ib_marker_passes(self):
+        print("cell figures: halves within 1 nA pass in either order")
+        for early, late in ((0.9e-9, 0.0), (0.0, 0.9e-9)):
+            values = integrals()
+            values["ib_early0"] = values["ib_late0"] = 1.74e-6
+            values["ib_early0"] += early
+            values["ib_late0"] += late
             cell_figures.figures(values)
 
     def test_empty_marker_raises(self):

@@ -156,6 +156,13 @@ class RawFiles(unittest.TestCase):
         self.assertEqual(self.run_tool("--group", "first=xa", "--noisy", "xa.xm1").returncode, 0)
         self.assertNotEqual(self.run_tool("--group", "first=xa", "--noisy", "xa.xr1").returncode, 0)
 
+    def test_noisy_pattern_is_a_regular_expression(self):
+        print("a pattern for any noisy device of an instance")
+        freq, vectors = spectra(lambda f: 1e-24, {"n.xa.x7.nsg13": 1.0, "n.xa.x9.nr1": 0.0}, 1.0)
+        write_raw(self.path, freq, vectors)
+        self.assertEqual(self.run_tool("--group", "first=xa", "--noisy", r"xa\..*\.nsg13$").returncode, 0)
+        self.assertNotEqual(self.run_tool("--group", "first=xa", "--noisy", r"xa\..*\.nr1$").returncode, 0)
+
 
 if __name__ == "__main__":
     unittest.main()

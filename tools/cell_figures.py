@@ -10,8 +10,9 @@ from waveform import print_figures
 BIAS_LSB = 0.2 * 2.0 / 4096
 SLOT_STEPS = 8320
 
-# IB under its marker must be flat: the bolometer carries IB alone there
-IB_SPREAD_LIMIT = 1e-9
+# IB under its marker must be flat: the bolometer carries IB alone there, so the means
+# over the marker's two halves agree
+IB_STEP_LIMIT = 1e-9
 
 # Steps a real 2.08 ms slot spends in each measured phase, the transfer and the
 # conversion taken at their longest (OTA on through the whole ramp, no early cmp)
@@ -20,7 +21,7 @@ PHASE_STEPS["idle"] = SLOT_STEPS - sum(PHASE_STEPS.values())
 
 REQUIRED = (["done", "fail", "vdd"]
             + [f"{name}{pixel}" for pixel in (0, 1)
-               for name in ("time_ib", "charge_ib", "ib_max", "ib_min",
+               for name in ("time_ib", "charge_ib", "ib_early", "ib_late",
                             "time_zero", "charge_zero", "ohm_seconds_zero")]
             + [f"{kind}_{phase}" for phase in PHASE_STEPS for kind in ("time", "charge")])
 
@@ -71,9 +72,9 @@ def figures(values):
     result = {}
     errors = []
     for pixel in (0, 1):
-        spread = values[f"ib_max{pixel}"] - values[f"ib_min{pixel}"]
-        if not 0 <= spread <= IB_SPREAD_LIMIT:
-            raise FigureError(f"pixel {pixel}: the current under the IB marker spans {spread * 1e9:.3f} nA")
+        step = values[f"ib_late{pixel}"] - values[f"ib_early{pixel}"]
+        if abs(step) > IB_STEP_LIMIT:
+            raise FigureError(f"pixel {pixel}: the current under the IB marker moves {step * 1e9:.3f} nA")
         bias_current = mean(values, "charge", f"ib{pixel}")
         signal = mean(values, "charge", f"zero{pixel}") - bias_current
         resistance = mean(values, "ohm_seconds", f"zero{pixel}")

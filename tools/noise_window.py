@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import os
 import sys
 
@@ -189,7 +190,7 @@ def analyse(path, groups, noisy=(), window=WINDOW_S, fmin=FMIN_HZ, fmax=FMAX_HZ)
 
     # Some simulators drop the noise of a device quietly, so named devices must show some
     for pattern in noisy:
-        if not any(pattern in device and power > 0 for device, power in powers.items()):
+        if not any(re.search(pattern, device) and power > 0 for device, power in powers.items()):
             raise NoiseError(f"no noise from a device matching {pattern}")
 
     # The device spectra are uncorrelated, so their powers must add up to the total
@@ -216,7 +217,8 @@ def main(argv=None):
     parser.add_argument("--group", action="append", default=[], help="figure name=top instance, e.g. ib=xib")
     parser.add_argument("--prefix", default="noise", help="figure name prefix")
     parser.add_argument("--window", type=float, default=WINDOW_S)
-    parser.add_argument("--noisy", action="append", default=[], help="a device path part that must make noise")
+    parser.add_argument("--noisy", action="append", default=[],
+                        help="a regular expression for devices of which one must make noise")
     parser.add_argument("--devices", type=int, default=0, help="list this many largest devices on stderr")
     args = parser.parse_args(argv)
 

@@ -58,32 +58,33 @@ C {lab_pin.sym} -180 -290 0 1 {name=l29 lab=nb}
 C {lab_pin.sym} -220 -260 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} -180 -230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} -180 -260 0 1 {name=l32 lab=vss}
-T {First stage: 200 nA tail. The pair runs in weak inversion} -600 -220 0 0 0.2 0.2 {}
+T {First stage: 400 nA tail. The pair runs in weak inversion} -600 -220 0 0 0.2 0.2 {}
 T {with its body at vdd, which lifts the tail far enough above} -600 -200 0 0 0.2 0.2 {}
-T {the 2u/1u loads to keep the pair saturated with vint at 0. 1} -600 -180 0 0 0.2 0.2 {}
-T {um2 of gate keeps tunnelling into CINT to a few pA.} -600 -160 0 0 0.2 0.2 {}
-T {ramp_conv is on (+), so cmp rises when the ramp passes vint.} -600 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -60 0 0 {name=MPT l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {the 4u/2u loads to keep the pair saturated with vint at 0. 4} -600 -180 0 0 0.2 0.2 {}
+T {um2 of gate keeps tunnelling into CINT to a few pA. The pair's} -600 -160 0 0 0.2 0.2 {}
+T {and loads' areas set the offset, the current the decision time.} -600 -140 0 0 0.2 0.2 {}
+T {ramp_conv is on (+), so cmp rises when the ramp passes vint.} -600 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -60 0 0 {name=MPT l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -90 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -420 -60 0 0 {name=l34 lab=pb}
 C {lab_pin.sym} -380 -30 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} -380 -60 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -520 40 0 0 {name=MP1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 40 0 0 {name=MP1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -500 10 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} -540 40 0 0 {name=l38 lab=ramp_conv}
 C {lab_pin.sym} -500 70 0 1 {name=l39 lab=d1}
 C {lab_pin.sym} -500 40 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -280 40 0 0 {name=MP2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -280 40 0 0 {name=MP2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 10 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} -300 40 0 0 {name=l42 lab=vint}
 C {lab_pin.sym} -260 70 0 1 {name=l43 lab=o1}
 C {lab_pin.sym} -260 40 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 160 0 0 {name=MN3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 160 0 0 {name=MN3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -500 130 0 1 {name=l45 lab=d1}
 C {lab_pin.sym} -540 160 0 0 {name=l46 lab=d1}
 C {lab_pin.sym} -500 190 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} -500 160 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -280 160 0 0 {name=MN4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 160 0 0 {name=MN4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -260 130 0 1 {name=l49 lab=o1}
 C {lab_pin.sym} -300 160 0 0 {name=l50 lab=d1}
 C {lab_pin.sym} -260 190 0 1 {name=l51 lab=vss}
@@ -94,10 +95,10 @@ C {lab_pin.sym} -140 160 0 0 {name=l54 lab=enb}
 C {lab_pin.sym} -100 190 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} -100 160 0 1 {name=l56 lab=vss}
 T {Second stage: MN5 matches the loads and MP6} 40 -200 0 0 0.2 0.2 {}
-T {the diode, so both carry 100 nA at balance} 40 -180 0 0 0.2 0.2 {}
+T {twice the diode, so both carry 200 nA at balance} 40 -180 0 0 0.2 0.2 {}
 T {and the systematic offset stays small. MPO} 40 -160 0 0 0.2 0.2 {}
 T {holds o2 high while off, so cmp is low.} 40 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -60 0 0 {name=MP6 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -60 0 0 {name=MP6 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -90 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 60 -60 0 0 {name=l58 lab=pb}
 C {lab_pin.sym} 100 -30 0 1 {name=l59 lab=o2}
@@ -107,7 +108,7 @@ C {lab_pin.sym} 260 -90 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 220 -60 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 260 -30 0 1 {name=l63 lab=o2}
 C {lab_pin.sym} 260 -60 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 160 0 0 {name=MN5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 160 0 0 {name=MN5 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 130 0 1 {name=l65 lab=o2}
 C {lab_pin.sym} 60 160 0 0 {name=l66 lab=o1}
 C {lab_pin.sym} 100 190 0 1 {name=l67 lab=vss}
@@ -124,16 +125,3 @@ C {lab_pin.sym} 480 30 0 1 {name=l73 lab=cmp}
 C {lab_pin.sym} 440 60 0 0 {name=l74 lab=o2}
 C {lab_pin.sym} 480 90 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 480 60 0 1 {name=l76 lab=vss}
-T {estimated wire load} -600 260 0 0 0.2 0.2 {}
-C {devices/capa.sym} -560 360 0 0 {name=Cw_tail value=2f m=1}
-C {lab_pin.sym} -560 330 0 1 {name=l77 lab=tail}
-C {lab_pin.sym} -560 390 0 1 {name=l78 lab=vss}
-C {devices/capa.sym} -440 360 0 0 {name=Cw_o1 value=2f m=1}
-C {lab_pin.sym} -440 330 0 1 {name=l79 lab=o1}
-C {lab_pin.sym} -440 390 0 1 {name=l80 lab=vss}
-C {devices/capa.sym} -320 360 0 0 {name=Cw_o2 value=2f m=1}
-C {lab_pin.sym} -320 330 0 1 {name=l81 lab=o2}
-C {lab_pin.sym} -320 390 0 1 {name=l82 lab=vss}
-C {devices/capa.sym} -200 360 0 0 {name=Cw_pb value=3f m=1}
-C {lab_pin.sym} -200 330 0 1 {name=l83 lab=pb}
-C {lab_pin.sym} -200 390 0 1 {name=l84 lab=vdd}

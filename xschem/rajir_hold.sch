@@ -78,8 +78,8 @@ C {lab_pin.sym} -180 -230 0 1 {name=l45 lab=hold}
 C {lab_pin.sym} -220 -200 0 0 {name=l46 lab=dg}
 C {lab_pin.sym} -180 -170 0 1 {name=l47 lab=hold}
 C {lab_pin.sym} -180 -200 0 1 {name=l48 lab=vss}
-T {CB in three plates over the free top layers of L2: 782 um2, 1.18 pF nominal, 1.06 pF at bcs} 0 -380 0 0 0.25 0.25 {}
-T {CB1 16.9u x 27u, CB2 18.7u x 14u, CB3 5.7u x 11.2u; hold on the top plates} 0 -355 0 0 0.2 0.2 {}
+T {CB in four plates, three over the free top layers of L2 and one over the IB source: 1417 um2, 2.14 pF nominal, 1.92 pF at bcs} 0 -380 0 0 0.25 0.25 {}
+T {CB1 16.9u x 27u, CB2 18.7u x 14u, CB3 5.7u x 11.2u, CB4 27.62u x 23u; hold on the top plates} 0 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 40 -200 0 0 {name=CB1 model=cap_cmim w=16.9u l=27u m=1 spiceprefix=X}
 C {lab_pin.sym} 40 -230 0 1 {name=l49 lab=hold}
 C {lab_pin.sym} 40 -170 0 1 {name=l50 lab=vss}
@@ -89,3 +89,6 @@ C {lab_pin.sym} 160 -170 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 280 -200 0 0 {name=CB3 model=cap_cmim w=5.7u l=11.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 280 -230 0 1 {name=l53 lab=hold}
 C {lab_pin.sym} 280 -170 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CB4 model=cap_cmim w=27.62u l=23u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -230 0 1 {name=l55 lab=hold}
+C {lab_pin.sym} 400 -170 0 1 {name=l56 lab=vss}

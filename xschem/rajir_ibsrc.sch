@@ -6,29 +6,29 @@ S {}
 E {}
 T {IB source} -900 -760 0 0 0.3 0.3 {}
 T {Junction areas are left at 0, so the kit's subcircuits compute as/ad/ps/pd from w and ng.} -900 -730 0 0 0.2 0.2 {}
-T {reference leg, always on: 0.3 V on rppd at 0.5 uA, rppd for its low flicker and spread} -900 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -800 -600 0 0 {name=RREF w=0.5e-6 l=38.211e-6 model=rppd body=vss spiceprefix=X b=29 m=1}
+T {reference leg, always on: 0.25 V on rppd at 2 uA, rppd for its low flicker and spread} -900 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -800 -600 0 0 {name=RREF w=0.5e-6 l=39.895e-6 model=rppd body=vss spiceprefix=X b=5 m=1}
 C {lab_pin.sym} -800 -630 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -800 -570 0 1 {name=l2 lab=tref}
 T {replica of the section switch, width scaled to 1/R} -900 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 -480 0 0 {name=MSWREF l=0.13u w=1.468u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 -480 0 0 {name=MSWREF l=0.13u w=3.53u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -800 -510 0 1 {name=l3 lab=tref}
 C {lab_pin.sym} -800 -450 0 1 {name=l4 lab=sref}
 C {lab_pin.sym} -840 -480 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} -800 -480 0 1 {name=l6 lab=vdd}
-T {144 um2 for flicker, small enough that vg settles in 2 us} -900 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 -360 0 0 {name=MPREF l=6u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80 um2 for flicker, as much as the left column leaves beside MPLEG} -900 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 -360 0 0 {name=MPREF l=2.2u w=36.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -800 -390 0 1 {name=l7 lab=sref}
 C {lab_pin.sym} -800 -330 0 1 {name=l8 lab=dref}
 C {lab_pin.sym} -840 -360 0 0 {name=l9 lab=vg}
 C {lab_pin.sym} -800 -360 0 1 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -820 -260 0 0 {name=MCREF l=0.5u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -820 -260 0 0 {name=MCREF l=0.5u w=18.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -800 -290 0 1 {name=l11 lab=dref}
 C {lab_pin.sym} -800 -230 0 1 {name=l12 lab=vg}
 C {lab_pin.sym} -840 -260 0 0 {name=l13 lab=ibref}
 C {lab_pin.sym} -800 -260 0 1 {name=l14 lab=vdd}
-T {0.1 V of drain headroom for MPREF and MPLEG; MCREF is wide so its Vsg sits below MPREF's} -900 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} -800 -140 0 0 {name=RC w=0.5e-6 l=64.211e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {0.13 V across RC at 2 uA: about 0.1 V of drain headroom for MPREF and MPLEG at every corner} -900 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} -800 -140 0 0 {name=RC w=0.5e-6 l=6.84e-6 model=rhigh body=vss spiceprefix=X b=2 m=1}
 C {lab_pin.sym} -800 -170 0 1 {name=l15 lab=vg}
 C {lab_pin.sym} -800 -110 0 1 {name=l16 lab=ibref}
 T {decoupling to vdd, kept small on vg for settling} -700 -680 0 0 0.2 0.2 {}
@@ -39,46 +39,46 @@ C {sg13g2_pr/cap_cmim.sym} -640 -480 0 0 {name=CIBREF model=cap_cmim w=20e-6 l=2
 C {lab_pin.sym} -640 -510 0 1 {name=l19 lab=ibref}
 C {lab_pin.sym} -640 -450 0 1 {name=l20 lab=vdd}
 T {string tapped for each section, trimmed for the Vsg of MPLEG at each IB} -480 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -420 -680 0 0 {name=RS3 w=0.5e-6 l=35.063e-6 model=rppd body=vss spiceprefix=X b=5 m=1}
+C {sg13g2_pr/rppd.sym} -420 -680 0 0 {name=RS3 w=0.5e-6 l=35.46e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
 C {lab_pin.sym} -420 -710 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -420 -650 0 1 {name=l22 lab=tap3}
-C {sg13g2_pr/rppd.sym} -420 -580 0 0 {name=RS2 w=0.5e-6 l=36.097e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
+C {sg13g2_pr/rppd.sym} -420 -580 0 0 {name=RS2 w=0.5e-6 l=23.01e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -420 -610 0 1 {name=l23 lab=tap3}
 C {lab_pin.sym} -420 -550 0 1 {name=l24 lab=tap2}
-C {sg13g2_pr/rppd.sym} -420 -480 0 0 {name=RS1 w=0.5e-6 l=37.033e-6 model=rppd body=vss spiceprefix=X b=4 m=1}
+C {sg13g2_pr/rppd.sym} -420 -480 0 0 {name=RS1 w=0.5e-6 l=40.01e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} -420 -510 0 1 {name=l25 lab=tap2}
 C {lab_pin.sym} -420 -450 0 1 {name=l26 lab=tap1}
-C {sg13g2_pr/rppd.sym} -420 -380 0 0 {name=RS0 w=0.5e-6 l=37.422e-6 model=rppd body=vss spiceprefix=X b=8 m=1}
+C {sg13g2_pr/rppd.sym} -420 -380 0 0 {name=RS0 w=0.5e-6 l=36.495e-6 model=rppd body=vss spiceprefix=X b=7 m=1}
 C {lab_pin.sym} -420 -410 0 1 {name=l27 lab=tap1}
 C {lab_pin.sym} -420 -350 0 1 {name=l28 lab=tap0}
 T {section switches, widths scaled to 1/R so that Ron is the same share of every tap} -300 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -680 0 0 {name=MSW0 l=0.13u w=2.004u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -680 0 0 {name=MSW0 l=0.13u w=1.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -240 -710 0 1 {name=l29 lab=tap0}
 C {lab_pin.sym} -240 -650 0 1 {name=l30 lab=sleg}
 C {lab_pin.sym} -280 -680 0 0 {name=l31 lab=enb0}
 C {lab_pin.sym} -240 -680 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -680 0 0 {name=MSW1 l=0.13u w=3.344u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -680 0 0 {name=MSW1 l=0.13u w=1.98u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -710 0 1 {name=l33 lab=tap1}
 C {lab_pin.sym} -120 -650 0 1 {name=l34 lab=sleg}
 C {lab_pin.sym} -160 -680 0 0 {name=l35 lab=enb1}
 C {lab_pin.sym} -120 -680 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -680 0 0 {name=MSW2 l=0.13u w=5.286u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -680 0 0 {name=MSW2 l=0.13u w=3.15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -710 0 1 {name=l37 lab=tap2}
 C {lab_pin.sym} 0 -650 0 1 {name=l38 lab=sleg}
 C {lab_pin.sym} -40 -680 0 0 {name=l39 lab=enb2}
 C {lab_pin.sym} 0 -680 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -680 0 0 {name=MSW3 l=0.13u w=8.000u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -680 0 0 {name=MSW3 l=0.13u w=4.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -710 0 1 {name=l41 lab=tap3}
 C {lab_pin.sym} 120 -650 0 1 {name=l42 lab=sleg}
 C {lab_pin.sym} 80 -680 0 0 {name=l43 lab=enb3}
 C {lab_pin.sym} 120 -680 0 1 {name=l44 lab=vdd}
-T {one leg device for all sections: 216 um2 for flicker, W/L 2.7 times MPREF's to centre its current density on the four sections} 260 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -680 0 0 {name=MPLEG l=4.5u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one leg device for all sections: 107 um2 for flicker, W/L 0.75 times MPREF's to centre its current density on the four sections} 260 -760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -680 0 0 {name=MPLEG l=2.95u w=36.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -710 0 1 {name=l45 lab=sleg}
 C {lab_pin.sym} 320 -650 0 1 {name=l46 lab=dleg}
 C {lab_pin.sym} 280 -680 0 0 {name=l47 lab=vg}
 C {lab_pin.sym} 320 -680 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -580 0 0 {name=MCLEG l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -580 0 0 {name=MCLEG l=0.5u w=18.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -610 0 1 {name=l49 lab=dleg}
 C {lab_pin.sym} 320 -550 0 1 {name=l50 lab=in}
 C {lab_pin.sym} 280 -580 0 0 {name=l51 lab=gc}
@@ -232,22 +232,6 @@ C {lab_pin.sym} 280 50 0 1 {name=l165 lab=on}
 C {lab_pin.sym} 280 110 0 1 {name=l166 lab=vss}
 C {lab_pin.sym} 240 80 0 0 {name=l167 lab=off}
 C {lab_pin.sym} 280 80 0 1 {name=l168 lab=vss}
-T {estimated wire load} -900 160 0 0 0.2 0.2 {}
-C {devices/capa.sym} -860 240 0 0 {name=Cw_vg m=1 value=8f spiceprefix=none}
-C {lab_pin.sym} -860 210 0 1 {name=l169 lab=vg}
-C {lab_pin.sym} -860 270 0 1 {name=l170 lab=vss}
-C {devices/capa.sym} -760 240 0 0 {name=Cw_ibref m=1 value=6f spiceprefix=none}
-C {lab_pin.sym} -760 210 0 1 {name=l171 lab=ibref}
-C {lab_pin.sym} -760 270 0 1 {name=l172 lab=vss}
-C {devices/capa.sym} -660 240 0 0 {name=Cw_sleg m=1 value=6f spiceprefix=none}
-C {lab_pin.sym} -660 210 0 1 {name=l173 lab=sleg}
-C {lab_pin.sym} -660 270 0 1 {name=l174 lab=vss}
-C {devices/capa.sym} -560 240 0 0 {name=Cw_in m=1 value=6f spiceprefix=none}
-C {lab_pin.sym} -560 210 0 1 {name=l175 lab=in}
-C {lab_pin.sym} -560 270 0 1 {name=l176 lab=vss}
-C {devices/capa.sym} -460 240 0 0 {name=Cw_gc m=1 value=3f spiceprefix=none}
-C {lab_pin.sym} -460 210 0 1 {name=l177 lab=gc}
-C {lab_pin.sym} -460 270 0 1 {name=l178 lab=vss}
 C {iopin.sym} -1100 -760 0 0 {name=p179 lab=vdd}
 C {iopin.sym} -1100 -740 0 0 {name=p180 lab=vss}
 C {iopin.sym} -1100 -720 0 0 {name=p181 lab=ibref}

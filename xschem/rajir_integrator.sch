@@ -112,10 +112,3 @@ T {covers 14.1 pF (180 nA).} 340 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 380 -80 0 0 {name=CINT model=cap_cmim w=36.2e-6 l=36.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -110 0 1 {name=l65 lab=vint}
 C {lab_pin.sym} 380 -50 0 1 {name=l66 lab=vss}
-T {estimated wire load} -600 60 0 0 0.2 0.2 {}
-C {devices/capa.sym} -560 160 0 0 {name=Cw_vint value=10f m=1}
-C {lab_pin.sym} -560 130 0 1 {name=l67 lab=vint}
-C {lab_pin.sym} -560 190 0 1 {name=l68 lab=vss}
-C {devices/capa.sym} -440 160 0 0 {name=Cw_imir value=4f m=1}
-C {lab_pin.sym} -440 130 0 1 {name=l69 lab=imir}
-C {lab_pin.sym} -440 190 0 1 {name=l70 lab=vss}

@@ -61,14 +61,14 @@ C {lab_pin.sym} -480 -330 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -520 -300 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} -480 -270 0 1 {name=l51 lab=tail}
 C {lab_pin.sym} -480 -300 0 1 {name=l52 lab=vdd}
-T {Input pair 1u/0.5u, bodies on the tail: the largest pair whose tunnelling into hold (under 0.45 pA} -380 -420 0 0 0.25 0.25 {}
-T {at fast_hot) keeps the held-bias error within 1 mV with the larger CB; flicker sets the noise. M1 drives out.} -380 -395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -340 -250 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Input pair 1u/1u, bodies on the tail: its tunnelling into hold (under 0.5 pA at fast_hot) keeps} -380 -420 0 0 0.25 0.25 {}
+T {the held-bias error within 1 mV with the larger CB, and 1 um of length keeps M1 saturated at fast_hot. M1 drives out.} -380 -395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 -250 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -280 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} -360 -250 0 0 {name=l54 lab=in}
 C {lab_pin.sym} -320 -220 0 1 {name=l55 lab=out}
 C {lab_pin.sym} -320 -250 0 1 {name=l56 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -250 0 0 {name=M2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -250 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -280 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} -220 -250 0 0 {name=l58 lab=hold}
 C {lab_pin.sym} -180 -220 0 1 {name=l59 lab=d2}
@@ -91,6 +91,6 @@ C {lab_pin.sym} -40 -90 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} -40 -120 0 1 {name=l72 lab=vss}
 T {pulls out to vss when off} -40 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 80 -120 0 0 {name=CC model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 80 -150 0 1 {name=l73 lab=out}
-C {lab_pin.sym} 80 -90 0 1 {name=l74 lab=vss}
-T {0.15 pF: about 78 deg of phase margin in the worst loop case} 100 -170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -150 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 80 -90 0 1 {name=l74 lab=out}
+T {0.15 pF: about 78 deg of phase margin in the worst loop case. Top plate on vss, so the TopMetal1 beside the CB plates shields hold from out} 100 -170 0 0 0.2 0.2 {}
