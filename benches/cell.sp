@@ -114,9 +114,17 @@ asettings [sec0 sec1 slow h0a_0 h1a_0 h0a_1 h1a_1 h0a_2 h1a_2 h0a_3 h1a_3 h0a_4 
 
 * Cell controls, 2 ns edges behind 1 kohm
 actl [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11]
-+ [sel_a0 sel_a1 ibsec_a0 ibsec_a1 ibsec_a2 ibsec_a3 ota_en_a acq_en_a phi_b_a int_rst_a int_en_a cmp_en_a] control
++ [sel_h0 sel_a1 ibsec_a0 ibsec_a1 ibsec_a2 ibsec_a3 ota_en_a acq_en_a phi_b_h int_rst_h int_en_a cmp_en_a] control
 .model control dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n
 rsel0 sel_a0 sel[0] 1k
+
+* Start-up: for the first microsecond, while the host is still in reset, the testbench
+* closes the hold switch, selects pixel 0 and resets CINT, so that hold, in and vint each
+* have a DC path and the operating point has no floating node
+vboot boot 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+bsel0 sel_a0 0 v = max(v(sel_h0), v(boot))
+bphi phi_b_a 0 v = max(v(phi_b_h), v(boot))
+brst int_rst_a 0 v = max(v(int_rst_h), v(boot))
 rsel1 sel_a1 sel[1] 1k
 rsel2 0 sel[2] 1k
 rsel3 0 sel[3] 1k
@@ -181,7 +189,7 @@ save i(vdd) i(vref) i(vbolo0) i(vbolo1) v(rohm0) v(rohm1) v(mk_ib0) v(mk_ib1)
 + v(mk_zero0) v(mk_zero1) v(mk_settle) v(mk_integ) v(mk_xota) v(mk_conv) v(mk_idle)
 + v(done) v(fail)
 stop when v(done) > 0.5
-tran 0.25u 0.6 0 20u
+tran 0.25u 0.6 0 100u
 
 let last = length(time) - 1
 let finished = v(done)[last]

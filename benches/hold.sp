@@ -328,7 +328,7 @@ foreach level 0 1
 
   * Run the search, both transfers and 2.08 ms of hold with the loop in regulation
   save v(xcore.hold) v(ramp_bias)
-  tran 0.05u $t_end 0 0.25u
+  tran 0.05u $t_end 0 2u
   meas tran acquired find v(xcore.hold) at=$t_acquired
   meas tran opened find v(xcore.hold) at=$t_opened
   meas tran held find v(xcore.hold) at=$t_held

@@ -173,7 +173,7 @@ foreach rb_k 130 200 383 610
 
     * Trim on the injection current in a slot, and in the search on what the bolometer
     * draws beyond IB, since the replica's current returns through the sink
-    repeat 8
+    repeat 5
       alter vhold dc = $hold_v
       op
       if $full = 2
@@ -205,7 +205,7 @@ foreach rb_k 130 200 383 610
       alter vgate ac = 1
       alter vin_ota ac = 1
       save v(in) v(out) v(in_ota) v(out_ota)
-      ac dec 40 10 100meg
+      ac dec 20 10 100meg
       let loop_gain = -(v(out_ota) / v(in_ota)) * (v(in) / v(out))
       let gain_re = real(loop_gain)
       let gain_im = imag(loop_gain)

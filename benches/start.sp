@@ -32,8 +32,9 @@ ccmp cmp 0 10f
 vconv ramp_conv 0 0
 rcen cmp_en 0 1k
 
-* Bolometers as resistors, pixel 0 selected
-rbolo pix[0] 0 {rb}
+* Bolometers as resistors, pixel 0 selected behind an ammeter
+vbolo pix[0] bolo 0
+rbolo bolo 0 {rb}
 ridle1 pix[1] 0 {rb}
 ridle2 pix[2] 0 {rb}
 ridle3 pix[3] 0 {rb}
@@ -101,28 +102,41 @@ rrb rb_probe 0 {rb}
 set num_threads=1
 option method=gear reltol=1e-4
 
+* IS is what the bolometer draws beyond its current with the OTA off, which is IB less
+* the leakage of the other pixels' switches; at fast_hot that leakage alone keeps the
+* mirror above 40 nA, and the search and the slot share it
 op
 let value = -1 / i(vrb)
 set rb_v = "$&value"
+let value = v(vdd)
+set vdd_v = "$&value"
+compose off values 0 0 1 0
+alter @vota[pwl] = off
+op
+let value = i(vbolo)
+set reference = "$&value"
+let value = i(vbolo) * $rb_v
+set level = "$&value"
+compose on values 0 $vdd_v 341u $vdd_v 341.002u 0 537u 0 537.002u $vdd_v
+alter @vota[pwl] = on
 
-* Trim the hold of each current first, from the IB measured here: an operating point
-* after a transient does not converge in this deck
+* Trim the hold of each current first: an operating point after a transient does not
+* converge in this deck
 set index = 0
 foreach target 5e-9 10e-9 15e-9 20e-9
-  op
-  let value = (i(vib) + $target) * $rb_v
+  let value = $level + $target * $rb_v
   set hold_v = "$&value"
   repeat 5
     alter vhold dc = $hold_v
     op
-    let value = $hold_v + ($target - i(vis)) * $rb_v
+    let value = $hold_v + ($target - (i(vbolo) - $reference)) * $rb_v
     set hold_v = "$&value"
   end
   alter vhold dc = $hold_v
   op
-  let value = i(vis) * 1e9
+  let value = (i(vbolo) - $reference) * 1e9
   set is_now = "$&value"
-  let value = abs(i(vis) / $target - 1)
+  let value = abs((i(vbolo) - $reference) / $target - 1)
   set is_error_now = "$&value"
   if $index = 0
     set hold_0 = $hold_v

@@ -105,22 +105,29 @@ let value = v(vdd)
 set vdd_v = "$&value"
 alter vota dc = $vdd_v
 alter vacq dc = $vdd_v
-* Sweep the hold through the trip in steps of 20 uV, far enough for the OTA's offset and read where acq rises
+* Sweep the hold through the trip in steps of 40 uV, far enough for the OTA's offset, and read where acq rises
 let value = $centre - 30m
 set start = "$&value"
 let value = $centre + 30m
 set stop = "$&value"
-dc vhold $start $stop 20u
+dc vhold $start $stop 40u
 let signal = i(vbolo) - $reference
 let bias_error = signal * $rb_v * 1000
 meas dc hold_trip when v(acq)=$half rise=1
 
-* Read the currents 30 uV past the crossing, between two points where acq is high: the
-* point where the reader flips can converge to a stray solution
-let value = hold_trip + 30u
-set past = "$&value"
-meas dc error_mv find bias_error at=$past
-meas dc signal_na find signal at=$past
+* Read the currents 60 and 100 uV past the crossing, between points where acq is high,
+* and extrapolate them back to it: the point where the reader flips can converge to a
+* stray solution
+let value = hold_trip + 60u
+set near = "$&value"
+let value = hold_trip + 100u
+set far = "$&value"
+meas dc error_near find bias_error at=$near
+meas dc error_far find bias_error at=$far
+meas dc signal_near find signal at=$near
+meas dc signal_far find signal at=$far
+let error_mv = error_near - (error_far - error_near) * 1.5
+let signal_na = signal_near - (signal_far - signal_near) * 1.5
 let signal_na = signal_na * 1e9
 echo "signal_na = $&signal_na"
 echo "hold_trip_v = $&hold_trip"

@@ -62,6 +62,24 @@ class Drawing:
         self.top.shapes(self.layer(layer, TEXT_DATATYPE)).insert(
             pya.DText(name, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
 
+    def vline(self, layer, x, y1, y2, width=0.2):
+        self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def hline(self, layer, y, x1, x2, width=0.2):
+        self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def via1(self, x, y, metal1_half=0.16):
+        # Via1 with a Metal2 landing and a Metal1 landing grown for M1.d
+        self.box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.box("Metal1", x - 0.145, y - metal1_half, x + 0.145, y + metal1_half)
+        self.box("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+    def contact_head(self, x, y):
+        # One poly contact under a Metal1 pad large enough for M1.d
+        self.box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.box("Metal1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+
     def via(self, x, y, bottom, top, columns=1, rows=1):
         # Kit via stack centred on (x, y)
         cell = self.pcell("via_stack", b_layer=bottom, t_layer=top,

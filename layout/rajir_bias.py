@@ -77,12 +77,6 @@ def via1(x, y, vertical=True):
     m2(x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
-def contact_head(x, y):
-    poly(x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    drawing.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    m1(x - 0.13, y - 0.18, x + 0.13, y + 0.18)
-
-
 def stack(x, y):
     # Stack Metal2 to Metal5, with Metal3 and Metal4 widened to their minimum area
     drawing.via(x, y, "Metal2", "Metal5")
@@ -95,6 +89,9 @@ def island(x, y):
     drawing.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
     drawing.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     stack(x, y)
+
+
+contact_head = drawing.contact_head
 
 
 def pad(name, x):

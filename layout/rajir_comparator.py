@@ -107,11 +107,7 @@ def via1(x, y, vertical=True):
     m2(x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 
-def contact_head(x, y):
-    # Land one contact on poly, with Metal1 tall enough for its area alone
-    poly(x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    drawing.box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    m1(x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+contact_head = drawing.contact_head
 
 
 def pad(name, x1, y1, x2, y2):

@@ -4,38 +4,22 @@ import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing, output_path
 
 drawing = Drawing("rajir_hold")
+rect, hline, contact_head = drawing.box, drawing.hline, drawing.contact_head
+
+
+def vline(layer, x, y1, y2, width=0.16):
+    drawing.vline(layer, x, y1, y2, width)
+
+
+def via1(x, y):
+    drawing.via1(x, y, metal1_half=0.105)
+
 
 # The cell sits at core (0, 0), so every coordinate here is a core coordinate.
 
 
-def rect(layer, x1, y1, x2, y2):
-    drawing.box(layer, x1, y1, x2, y2)
-
-
-def vline(layer, x, y1, y2, width=0.16):
-    rect(layer, x - width / 2, y1, x + width / 2, y2)
-
-
-def hline(layer, y, x1, x2, width=0.2):
-    rect(layer, x1, y - width / 2, x2, y + width / 2)
-
-
 def mos(kind, w, x, y):
     drawing.place(drawing.pcell(kind, w=f"{w:g}u", l="0.13u", ng=1), x, y)
-
-
-def via1(x, y):
-    # Drop a Via1 with Metal1 and Metal2 landings
-    rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("Metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-    rect("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-
-def contact_head(x, y):
-    # Land one poly contact under a Metal1 pad large enough for M1.d
-    rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    rect("Metal1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
 
 
 def pad(name, x1, width=0.6):

@@ -4,39 +4,15 @@ import os, sys; sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing, output_path
 
 drawing = Drawing("rajir_ota")
+rect, vline, hline = drawing.box, drawing.vline, drawing.hline
+via1, contact_head = drawing.via1, drawing.contact_head
 
 WIDTH = 29.4
 HEIGHT = 12.4
 
 
-def rect(layer, x1, y1, x2, y2):
-    drawing.box(layer, x1, y1, x2, y2)
-
-
 def mos(kind, w, l, x, y, ng=1):
     drawing.place(drawing.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng), x, y)
-
-
-def via1(x, y):
-    # Drop a Via1 with Metal1 grown for M1.d and the endcaps
-    rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    rect("Metal1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-    rect("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-
-def contact_head(x, y):
-    # Land one poly contact under a Metal1 pad large enough for M1.d
-    rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    rect("Metal1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
-
-
-def vline(layer, x, y1, y2, width=0.2):
-    rect(layer, x - width / 2, y1, x + width / 2, y2)
-
-
-def hline(layer, y, x1, x2, width=0.2):
-    rect(layer, x1, y - width / 2, x2, y + width / 2)
 
 
 def pad(name, x1, y1, x2, y2):

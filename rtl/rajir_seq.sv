@@ -8,7 +8,7 @@ module rajir_seq #(
     parameter int OTA_LEAD     = 16,
     parameter int SETTLE_STEPS = 120,
     parameter int XFER_DWELL   = 8,
-    parameter int ACQ_LATENCY  = 16,
+    parameter int ACQ_LATENCY  = 20,
     parameter int INTEG_STEPS  = 160,
     parameter int CONV_LEAD    = 8,
     parameter int RECENTRE     = 4
