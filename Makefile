@@ -23,7 +23,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 CROSSINGS := ff_hot_low ss_cold_high ss_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs \
              sf_cold_low fs_cold_low sf_hot_low fs_hot_low
-CROSSING_BENCHES := hold trip start loop linearity comparator
+CROSSING_BENCHES := hold trip start loop linearity comparator ota bdi ibsrc mirror integrator hold_injection bias
 
 .PHONY: all netlists rtl layout picture sim hold-leakage crossings signoff test test-unit test-rtl clean
 
@@ -76,17 +76,17 @@ hold-leakage: all
 	signoff sim $(CONFIG) hold_leakage --corner $(CORNER) --schematic
 
 # Each block's shortest testbench once at each crossing of the specification's ranges,
-# nominal devices, one run folder a corner; the verdict lines go to build/crossings/summary
+# nominal devices, one run folder and one ngspice thread a run, JOBS runs at a time; the
+# verdict lines go to build/crossings/summary
+JOBS ?= 4
 crossings: all
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        echo "== $$bench at $$corner"; \
-	        signoff sim signoff/crossings/rajir.toml $$bench --corner $$corner --samples 0 \
-	            --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; \
-	        grep -E "^(row|$$bench) " build/crossings/$$bench-$$corner.log; \
-	    done; \
-	done | tee build/crossings/summary
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/crossings/rajir.toml $$0 --corner $$1 --samples 0 \
+	        --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \
+	        grep -E "^(row|$$0) " build/crossings/$$0-$$1.log'
+	@cat build/crossings/*.log | grep -E "^row " | sort > build/crossings/summary
+	@echo "== crossings: build/crossings/summary"; cat build/crossings/summary
 
 # Run every configuration whole
 signoff: all

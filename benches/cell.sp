@@ -10,9 +10,9 @@
 .param ib_section = {0.734u * (ibsec == 0) + 1.162u * (ibsec == 1) + 1.740u * (ibsec == 2) + 2.489u * (ibsec == 3)}
 .csparam supply = {vdd}
 
-* Expected bias code of a pixel, heated for 50 us, as the search's starting hint
+* Expected bias code of a pixel, heated for 90 us, as the search's starting hint
 .func resistance(r300) {r300 * exp(1800 * (1 / (temper + 273.15) - 1 / 300))}
-.func heated(r300) {resistance(r300) * (1 - 0.02 * ib_section * ib_section * resistance(r300) * 50e-6 / 5e-11)}
+.func heated(r300) {resistance(r300) * (1 - 0.02 * ib_section * ib_section * resistance(r300) * 90e-6 / 5e-11)}
 .func hint(r300) {floor((ib_section * heated(r300) - 0.2) / 97.65625e-6 + 0.5)}
 .func bit(value, place) {floor(value / 2 ** place) - 2 * floor(value / 2 ** (place + 1))}
 

@@ -87,32 +87,32 @@ set section = "$&value"
 let value = v(vdd)
 set vdd_v = "$&value"
 
-* Step of 0.25 us and the bias LSB. The search window starts at step 136 with two steps
-* a code and centres on step 200, 50 us after IB on. A windowed transfer starts 16 codes
+* Step of 0.25 us and the bias LSB. The search window starts at step 296 with two steps
+* a code and centres on step 360, 90 us after IB on. A windowed transfer starts 16 codes
 * low, dwells 8 steps on its target and opens half a step later.
 set lsb = 97.65625e-6
 set step = 0.25e-6
 set edge = 2e-9
 set t_search = 10e-6
-set t_previous = 85e-6
-set t_transfer = 110e-6
+set t_previous = 125e-6
+set t_transfer = 150e-6
 
 * Times of the control edges
 let value = $t_search + $edge
 set t_search_e = "$&value"
-let value = $t_search + 267 * $step
+let value = $t_search + 427 * $step
 set t_done = "$&value"
 let value = $t_done + $edge
 set t_done_e = "$&value"
-let value = $t_search + 120 * $step
+let value = $t_search + 280 * $step
 set t_acq = "$&value"
 let value = $t_acq + $edge
 set t_acq_e = "$&value"
-let value = $t_search + 264 * $step
+let value = $t_search + 424 * $step
 set t_acq_off = "$&value"
 let value = $t_acq_off + $edge
 set t_acq_off_e = "$&value"
-let value = $t_search + 267.5 * $step
+let value = $t_search + 427.5 * $step
 set t_phi_done = "$&value"
 let value = $t_phi_done + $edge
 set t_phi_done_e = "$&value"
@@ -138,7 +138,7 @@ let value = $t_transfer + 25 * $step
 set t_settle = "$&value"
 let value = $t_settle + $edge
 set t_settle_e = "$&value"
-let value = $t_search + 202 * $step - $edge
+let value = $t_search + 362 * $step - $edge
 set t_acquired = "$&value"
 let value = $t_open + 1e-6
 set t_opened = "$&value"
@@ -273,15 +273,15 @@ foreach level 0 1
   let count = 0
   let t_edge = $t_search
   let j = 0
-  while j lt 268
+  while j lt 428
     let now = $code - 32
-    if j ge 136
-      let now = $code - 32 + floor((j - 136) / 2)
+    if j ge 296
+      let now = $code - 32 + floor((j - 296) / 2)
     end
-    if j ge 264
+    if j ge 424
       let now = $code + 31
     end
-    if j ge 267
+    if j ge 427
       let now = 0
     end
     let points[n] = t_edge

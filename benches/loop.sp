@@ -173,7 +173,7 @@ foreach rb_k 130 200 383 610
 
     * Trim on the injection current in a slot, and in the search on what the bolometer
     * draws beyond IB, since the replica's current returns through the sink
-    repeat 5
+    repeat 12
       alter vhold dc = $hold_v
       op
       if $full = 2

@@ -17,10 +17,10 @@ xota vdd 0 hold in vbn ota_en out rajir_ota
 cout out 0 20f
 rout out 0 1g
 
-* Find the injection gate's level: a 4u/1u NMOS from 0.40 V carrying 150 nA
+* Find the injection gate's level: a 16u/1u NMOS, as rajir_bdi's MI, from 0.40 V carrying 150 nA
 vsource source 0 0.40
 iinject vdd gate 150n
-xinject gate gate source 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+xinject gate gate source 0 sg13_lv_nmos w=16u l=1u ng=1 m=1
 
 .control
 set num_threads=1

@@ -59,7 +59,7 @@ chold hold 0 2p
 * Sequence, each control through 1 kohm with 2 ns edges:
 *   0 to 300 us    front end on, CINT in reset; 300 to 340 us the settled integration
 *   341 to 541 us  a transfer: select and IB off, the OTA on for its last 4 us
-*   541 to 571 us  settle, 571 to 611 us the integration that follows the transfer
+*   541 to 611 us  settle, 611 to 651 us the integration that follows the transfer
 vsel sel_a 0 pwl(0 {vdd} 341u {vdd} 341.002u 0 541u 0 541.002u {vdd})
 rsel0 sel_a sel[0] 1k
 rsel1 0 sel[1] 1k
@@ -77,21 +77,21 @@ rsel12 0 sel[12] 1k
 rsel13 0 sel[13] 1k
 rsel14 0 sel[14] 1k
 rsel15 0 sel[15] 1k
-bsec0 sec_a0 0 v = {ibsec == 0 ? 1 : 0} * v(sel_a)
+bsec0 sec_a0 0 v = {abs(ibsec - 0) < 0.5 ? 1 : 0} * v(sel_a)
 rsec0 sec_a0 ibsec[0] 1k
-bsec1 sec_a1 0 v = {ibsec == 1 ? 1 : 0} * v(sel_a)
+bsec1 sec_a1 0 v = {abs(ibsec - 1) < 0.5 ? 1 : 0} * v(sel_a)
 rsec1 sec_a1 ibsec[1] 1k
-bsec2 sec_a2 0 v = {ibsec == 2 ? 1 : 0} * v(sel_a)
+bsec2 sec_a2 0 v = {abs(ibsec - 2) < 0.5 ? 1 : 0} * v(sel_a)
 rsec2 sec_a2 ibsec[2] 1k
-bsec3 sec_a3 0 v = {ibsec == 3 ? 1 : 0} * v(sel_a)
+bsec3 sec_a3 0 v = {abs(ibsec - 3) < 0.5 ? 1 : 0} * v(sel_a)
 rsec3 sec_a3 ibsec[3] 1k
 vota ota_a 0 pwl(0 {vdd} 341u {vdd} 341.002u 0 537u 0 537.002u {vdd})
 rota ota_a ota_en 1k
 vacq acq_a 0 0
 racq acq_a acq_en 1k
-vrst rst_a 0 pwl(0 {vdd} 300u {vdd} 300.002u 0 341u 0 341.002u {vdd} 571u {vdd} 571.002u 0)
+vrst rst_a 0 pwl(0 {vdd} 300u {vdd} 300.002u 0 341u 0 341.002u {vdd} 611u {vdd} 611.002u 0)
 rrst rst_a int_rst 1k
-ven en_a 0 pwl(0 0 300u 0 300.002u {vdd} 340u {vdd} 340.002u 0 571u 0 571.002u {vdd} 611u {vdd} 611.002u 0)
+ven en_a 0 pwl(0 0 300u 0 300.002u {vdd} 340u {vdd} 340.002u 0 611u 0 611.002u {vdd} 651u {vdd} 651.002u 0)
 ren en_a int_en 1k
 
 * Probes for the control section
@@ -126,7 +126,7 @@ set index = 0
 foreach target 5e-9 10e-9 15e-9 20e-9
   let value = $level + $target * $rb_v
   set hold_v = "$&value"
-  repeat 5
+  repeat 10
     alter vhold dc = $hold_v
     op
     let value = $hold_v + ($target - (i(vbolo) - $reference)) * $rb_v
@@ -189,11 +189,11 @@ foreach name 5 10 15 20
   end
   alter vhold dc = $hold_v
   save v(vint) v(x)
-  tran 0.1u 612u 0 0.25u
+  tran 0.1u 652u 0 0.25u
   meas tran settled find v(vint) at=340u
-  meas tran after find v(vint) at=611u
+  meas tran after find v(vint) at=651u
   meas tran x_idle find v(x) at=535u
-  meas tran x_start find v(x) at=571u
+  meas tran x_start find v(x) at=611u
   meas tran x_settled find v(x) at=300u
   let error = (after - settled) / 0.5m
   let start_mv = (x_start - x_settled) * 1000

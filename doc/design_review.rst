@@ -35,7 +35,7 @@ Findings of the first review
      - Serious
      - Thermal bolometer model (G from the publication's Table 1, an assumed
        5e-11 J/K). Every search is a slot-shaped window whose centre falls
-       30 us after IB on, as the integration's middle does.
+       90 us after IB on, as the integration's middle does.
      - ``cell`` testbench with thermal pixels at every corner. Covered.
    * - R3
      - The OTA's lag in the search (about 0.5 mV at 0.39 mV/us) is not
@@ -201,8 +201,9 @@ testbenches, are below. The figures of each covering run are in the README.
      - IB is read in a slot of its own with the scene 3 K cold, where the injection
        device is cut off, over exactly the steps of the 0 K slot's integration; the figure
        script fails when the current under the marker is not flat to 1 nA. The offset was
-       the search's latency: the sequencer takes ``ACQ_LATENCY`` codes back at the transfer
-       (design notes, Search latency).
+       the search's latency: the sequencer takes ``ACQ_LATENCY`` codes (25 since the 70 us
+       settle) back at the transfer, which centres the errors at -0.82 to +0.92 mV extracted
+       (design notes, Search latency taken back at the transfer).
      - ``cell`` testbench at every corner and ``function_section_edge``; the test of
        ``cell_figures`` with a 24 nA step under the marker.
    * - F2
@@ -221,10 +222,15 @@ testbenches, are below. The figures of each covering run are in the README.
        transfer, the loop recovers slowly at a few nA, and x (about 0.7 pF of nine 4u/8u
        gates) settles through a 4 to 14 us pole. -11 LSB at 9.3 nA.
      - Serious
-     - The settle phase is 30 us (the search window's centre moved with it to 50 us after
+     - The settle phase is 70 us (the search window's centre moved with it to 90 us after
        IB on) and the mirror's units are 2u/4u, which puts x's pole near 1 us at 5 nA.
+       A 30 us settle still missed at fast_hot (-1.70 LSB at 5 nA) and at the hot
+       crossings (Design notes, Settle of 70 us).
      - Row ``mirror_start`` (testbench ``start``): an integration after a 200 us transfer
        against one with the loop settled, IS of 5, 10, 15 and 20 nA, at every corner.
+       Met extracted: 0.0001, 0.023 and 0.167 LSB at typ, slow_cold and fast_hot
+       (``signoff run signoff/rajir.toml``), and at every crossing (Design notes,
+       Crossings).
    * - F4
      - The noise row is out of reach with one sg13_lv gate on the hold.
      - Serious
@@ -248,5 +254,14 @@ testbenches, are below. The figures of each covering run are in the README.
    * - F7
      - The cell testbench started from ngspice's transient fallback.
      - Minor
-     - See the design notes (Start of the cell testbench).
-     - ``cell`` testbench logs.
+     - The testbench closes the hold switch, selects pixel 0 and resets CINT for the
+       first microsecond, so the operating point converges by gmin stepping; the
+       design notes (Start of the cell testbench) say why nothing can start wrong.
+     - ``cell`` testbench logs at every corner.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench ran once, outside CI, at ten crossings of the
+specification's ranges that the three locked corners do not cover (``make
+crossings``). The design notes (Crossings) give the figures and what failed.

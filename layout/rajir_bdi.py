@@ -8,7 +8,7 @@ rect, vline, hline = drawing.box, drawing.vline, drawing.hline
 via1, contact_head = drawing.via1, drawing.contact_head
 
 WIDTH = 24.2
-HEIGHT = 12.0
+HEIGHT = 15.0
 
 
 def mos(kind, w, l, x, y, ng=1):
@@ -30,10 +30,10 @@ MIDDLE_RAIL = (5.25, 5.9)
 vline("Metal1", WIDTH - 0.35, 0.5, 5.6)
 
 # Draw the well tie along the top and one well over every PMOS
-drawing.place(drawing.pcell("ntap1", w="1u", l=f"{WIDTH - 0.6:g}u"), WIDTH - 0.3, 10.7, rotation=1)
-VDD_RAIL = (10.78, 11.62)
+drawing.place(drawing.pcell("ntap1", w="1u", l=f"{WIDTH - 0.6:g}u"), WIDTH - 0.3, 13.7, rotation=1)
+VDD_RAIL = (13.78, 14.62)
 rect("Metal1", 0.3, VDD_RAIL[0], WIDTH - 0.3, VDD_RAIL[1])
-rect("NWell", 0.06, 8.29, WIDTH - 0.06, 11.94)
+rect("NWell", 0.06, 11.29, WIDTH - 0.06, 14.94)
 
 # Place the stacks: four 0.5u/20u rows on one vbn poly sheet, S2, T2, S1, T1 from the bottom
 # Each stack has one outer row, so both see the same array edge. The lower pair has its drains
@@ -81,16 +81,17 @@ AQ_X = switch_gate
 contact_head(AQ_X, 3.35)
 via1(AQ_X, 3.35)
 
-# Place MI as four 1u fingers with MR the fifth, and a 1u/1u dummy at each end
+# Place MI as four 4u fingers with MR the fifth, and a 4u/1u dummy at each end
 # The strips from the left are in, xi, in, xi, in, rd.
 ROW_C = 6.6
+FINGER = 4
 MI_X = 2.6
-mos("nmos", 5, 1, MI_X, ROW_C, ng=5)
+mos("nmos", 5 * FINGER, 1, MI_X, ROW_C, ng=5)
 mi_strip = [MI_X + 0.15 + 1.38 * k for k in range(6)]
 mi_gate = [MI_X + 0.84 + 1.38 * k for k in range(5)]
 dummies = (0.6, 10.12)
 for x in dummies:
-    mos("nmos", 1, 1, x, ROW_C)
+    mos("nmos", FINGER, 1, x, ROW_C)
 
 # Strap the MI and MR gates below the row and take out to the left edge
 OUT_Y = 6.27
@@ -122,12 +123,12 @@ hline("Metal2", centre[2], mi_strip[4] - 0.1, right_strip + 0.1)
 vline("Metal2", mi_strip[4], centre[2], IN_Y)
 
 # Join the xi strips on the track above
-XI_Y = 7.35
+XI_Y = 10.35
 for x in (mi_strip[1], mi_strip[3]):
     via1(x, XI_Y)
 
 # Place the PMOS row: MIS, the MPA/MPC copy as ABBA, MPS, then the logic
-ROW_D = 8.6
+ROW_D = 11.6
 MIS_X = 0.6
 mos("pmos", 2, 0.13, MIS_X, ROW_D, ng=2)
 mis_strip = [MIS_X + 0.15 + 0.51 * k for k in range(3)]
@@ -137,24 +138,24 @@ copy_strip = [COPY_X + 0.15 + 2.38 * k for k in range(5)]
 copy_gate = [COPY_X + 0.34 + 2.38 * k for k in range(4)]
 
 # Join xi on MIS's middle strip, and x on both outer strips over the top
-via1(mis_strip[1], 8.85)
-vline("Metal2", mis_strip[1], XI_Y, 8.85)
+via1(mis_strip[1], 11.85)
+vline("Metal2", mis_strip[1], XI_Y, 11.85)
 hline("Metal2", XI_Y, mis_strip[1] - 0.1, mi_strip[3] + 0.145)
 for x in (mis_strip[0], mis_strip[2]):
-    vline("Metal1", x, ROW_D + 0.5, 10.0, width=0.16)
-hline("Metal1", 9.9, mis_strip[0] - 0.08, mis_strip[2] + 0.08)
-via1(mis_strip[0], 9.35)
-hline("Metal2", 9.35, 0.0, mis_strip[0])
-pad("x", 0.0, 9.05, 0.6, 9.65)
+    vline("Metal1", x, ROW_D + 0.5, 13.0, width=0.16)
+hline("Metal1", 12.9, mis_strip[0] - 0.08, mis_strip[2] + 0.08)
+via1(mis_strip[0], 12.35)
+hline("Metal2", 12.35, 0.0, mis_strip[0])
+pad("x", 0.0, 12.05, 0.6, 12.65)
 
 # Strap the MIS gates below and contact aq on the right
-MIS_GATE_Y = 8.25
+MIS_GATE_Y = 11.25
 rect("GatPoly", MIS_X + 0.34, MIS_GATE_Y - 0.15, 2.4, ROW_D - 0.18)
 contact_head(2.25, MIS_GATE_Y)
 via1(2.25, MIS_GATE_Y)
 
 # Strap every copy gate to rd below the row; the strips are rd, ps, trip, ps, rd
-STRAP_Y = 8.25
+STRAP_Y = 11.25
 rect("GatPoly", copy_gate[0], STRAP_Y - 0.15, copy_gate[-1] + 2, ROW_D - 0.18)
 for x in copy_gate:
     rect("Cont", x + 0.92, STRAP_Y - 0.08, x + 1.08, STRAP_Y + 0.08)
@@ -175,16 +176,16 @@ vline("Metal1", MPS_X + 0.15, ROW_D + 0.5, VDD_RAIL[0] + 0.1, width=0.16)
 vline("Metal1", MPS_X + 0.12, MIDDLE_RAIL[1] - 0.1, ROW_C + 0.2, width=0.16)
 
 # Join ps: MPS drain and the copy pair's two source strips
-PS_Y = 9.35
+PS_Y = 12.35
 for x in (copy_strip[1], copy_strip[3], MPS_X + 0.66):
     via1(x, PS_Y)
 hline("Metal2", PS_Y, copy_strip[1] - 0.1, MPS_X + 0.76)
 
 # Place the logic columns, PMOS over NMOS on one gate: MPA2/MNA2, MPA1/MNA1, MPQ/MNQ
 # MPA1/MNA1 has its drain on the left, next to the MPA2 column it drives.
-TRIP_Y = 7.2
-AQ_Y = 7.62
-INPUT_Y = 8.12
+TRIP_Y = 10.2
+AQ_Y = 10.62
+INPUT_Y = 11.12
 columns = {"aq": 14.6, "aqb": 15.9, "acq": 17.2}
 for x0 in columns.values():
     mos("pmos", 0.3, 0.13, x0, ROW_D)
@@ -206,10 +207,10 @@ rect("GatPoly", aq_x0 + 0.15, INPUT_Y - 0.15, aq_x0 + 0.47, INPUT_Y + 0.15)
 via1(aq_x0 + 0.15, INPUT_Y)
 contact_head(column_gate, INPUT_Y)
 via1(column_gate, INPUT_Y)
-via1(aqb_x0 + 0.15, 8.85)
+via1(aqb_x0 + 0.15, 11.85)
 for x in (column_gate, aq_x0 + 0.15):
-    vline("Metal2", x, INPUT_Y, 8.85)
-hline("Metal2", 8.85, column_gate - 0.1, aqb_x0 + 0.25)
+    vline("Metal2", x, INPUT_Y, 11.85)
+hline("Metal2", 11.85, column_gate - 0.1, aqb_x0 + 0.25)
 
 # Take acq_en from the top edge to MPA1/MNA1, over its source column
 contact_head(aqb_x0 + 0.66, INPUT_Y)
@@ -222,10 +223,10 @@ pad("acq_en", aqb_x0 + 0.36, HEIGHT - 0.6, aqb_x0 + 0.96, HEIGHT)
 via1(aq_x0 + 0.675, AQ_Y)
 hline("Metal2", AQ_Y, aq_x0 + 0.575, AQ_X + 0.1)
 vline("Metal2", AQ_X, 3.35, AQ_Y)
-vline("Metal1", aq_x0 + 0.66, ROW_D + 0.3, 10.3, width=0.16)
-via1(aq_x0 + 0.66, 10.15)
-hline("Metal2", 10.15, 2.15, aq_x0 + 0.76)
-vline("Metal2", 2.25, MIS_GATE_Y, 10.15)
+vline("Metal1", aq_x0 + 0.66, ROW_D + 0.3, 13.3, width=0.16)
+via1(aq_x0 + 0.66, 13.15)
+hline("Metal2", 13.15, 2.15, aq_x0 + 0.76)
+vline("Metal2", 2.25, MIS_GATE_Y, 13.15)
 
 # Place the reader MPR over MNR
 READER_X = 18.6
@@ -235,18 +236,18 @@ rect("GatPoly", READER_X + 0.34, ROW_C + 0.4, READER_X + 0.47, ROW_D - 0.1)
 vline("Metal1", READER_X + 0.15, ROW_D + 0.5, VDD_RAIL[0] + 0.1, width=0.16)
 vline("Metal1", READER_X + 0.12, MIDDLE_RAIL[1] - 0.1, ROW_C + 0.2, width=0.16)
 reader_drain = READER_X + 1.56
-vline("Metal1", reader_drain, ROW_C + 0.02, 8.3, width=0.16)
-vline("Metal1", READER_X + 0.66, 8.1, ROW_D + 0.5, width=0.16)
+vline("Metal1", reader_drain, ROW_C + 0.02, 11.3, width=0.16)
+vline("Metal1", READER_X + 0.66, 11.1, ROW_D + 0.5, width=0.16)
 
 # Feed acqb into MPQ/MNQ through a head right of its drain
 rect("GatPoly", acq_x0 + 0.34, INPUT_Y - 0.15, acq_x0 + 1.25, INPUT_Y + 0.15)
 contact_head(acq_x0 + 1.1, INPUT_Y)
-hline("Metal1", 8.2, acq_x0 + 0.97, reader_drain + 0.08)
+hline("Metal1", 11.2, acq_x0 + 0.97, reader_drain + 0.08)
 
 # Take acq to the top edge
-via1(acq_x0 + 0.675, 9.35)
-vline("Metal1", acq_x0 + 0.675, ROW_D + 0.3, 9.5, width=0.19)
-vline("Metal2", acq_x0 + 0.675, 9.35, HEIGHT)
+via1(acq_x0 + 0.675, 12.35)
+vline("Metal1", acq_x0 + 0.675, ROW_D + 0.3, 12.5, width=0.19)
+vline("Metal2", acq_x0 + 0.675, 12.35, HEIGHT)
 pad("acq", acq_x0 + 0.375, HEIGHT - 0.6, acq_x0 + 0.975, HEIGHT)
 
 # Join trip: T1 drain, the reader gate, MNTP drain and the copy's middle strip
@@ -263,19 +264,19 @@ via1(trip_head, TRIP_Y)
 # Drop to MNTP's drain and climb to the copy's middle strip
 via1(MPS_X + 0.69, 6.75)
 vline("Metal2", MPS_X + 0.69, 6.75, TRIP_Y)
-vline("Metal2", 12.9, TRIP_Y, 8.85)
-via1(copy_strip[2], 8.85)
-hline("Metal2", 8.85, copy_strip[2] - 0.1, 13.0)
+vline("Metal2", 12.9, TRIP_Y, 11.85)
+via1(copy_strip[2], 11.85)
+hline("Metal2", 11.85, copy_strip[2] - 0.1, 13.0)
 
 # Cover the PMOS row with one pSD
-rect("pSD", 0.42, 8.3, 19.59, 9.9)
+rect("pSD", 0.42, 11.3, 19.59, 12.9)
 
 # Put supply pads on the rails
 for x in (3.0, 8.0, 20.0):
     via1(x, 0.45)
     pad("vss", x - 0.3, 0.0, x + 0.3, 0.6)
 for x in (4.0, 9.0, 21.0):
-    via1(x, 11.45)
+    via1(x, 14.45)
     pad("vdd", x - 0.3, HEIGHT - 0.6, x + 0.3, HEIGHT)
 
 drawing.write(output_path("rajir_bdi"))

@@ -16,7 +16,7 @@ ORIGINS = {
     "rajir_integrator": (0.0, 0.0),
     "rajir_comparator": (14.5, 0.5),
     "rajir_bdi": (0.5, 13.5),
-    "rajir_mirror": (0.5, 26.5),
+    "rajir_mirror": (0.5, 29.0),
     "rajir_ota": (0.5, 39.8),
     "rajir_hold": (0.0, 0.0),
     "rajir_ibsrc": (38.6, 0.0),
@@ -236,7 +236,7 @@ m3(bdi_vss[0][1], vss_left[0], bdi_vss[1][0])
 for x, y in bdi_vss[:2]:
     land(x, y)
 
-# vss: trunk from that row past the strap to the OTA's row
+# vss: trunk from that row over the mirror to the OTA's row
 ota_vss = [pad("ota", "vss", k) for k in range(3)]
 trunk_x = bdi_vss[0][0]
 via3(trunk_x, bdi_vss[0][1])
@@ -246,10 +246,11 @@ m3(ota_vss[0][1], trunk_x, ota_vss[2][0])
 for x, y in ota_vss:
     land(x, y)
 
-# vss: strap between L1 and L2 to the hold, the bias and the IB source
+# vss: strap below L2 from the hold pad to the bias and the IB source; the hold pad reaches
+# the left side through the comparator's row and the injection device's rail
 hold_vss, bias_vss, ibsrc_vss = pad("hold", "vss"), pad("bias", "vss"), pad("ibsrc", "vss")
-m3(VSS_STRAP_Y, trunk_x, ibsrc_vss[0])
-for x in (trunk_x, hold_vss[0], BIAS_VSS_X, ibsrc_vss[0]):
+m3(VSS_STRAP_Y, hold_vss[0], ibsrc_vss[0])
+for x in (hold_vss[0], BIAS_VSS_X, ibsrc_vss[0]):
     via3(x, VSS_STRAP_Y)
 land(*bias_vss)
 m3(bias_vss[1], BIAS_VSS_X, bias_vss[0])

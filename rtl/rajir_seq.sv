@@ -3,12 +3,12 @@
 
 module rajir_seq #(
     parameter int SLOT_STEPS   = 8320,
-    parameter int SEARCH_MID   = 200,
+    parameter int SEARCH_MID   = 360,
     parameter int ACQ_LEAD     = 16,
     parameter int OTA_LEAD     = 16,
-    parameter int SETTLE_STEPS = 120,
+    parameter int SETTLE_STEPS = 280,
     parameter int XFER_DWELL   = 8,
-    parameter int ACQ_LATENCY  = 20,
+    parameter int ACQ_LATENCY  = 25,
     parameter int INTEG_STEPS  = 160,
     parameter int CONV_LEAD    = 8,
     parameter int RECENTRE     = 4
@@ -83,14 +83,14 @@ module rajir_seq #(
     logic        phi_b_q;
 
     // Window geometry
-    logic [7:0]  win_steps;
-    logic [7:0]  win_start;
-    assign win_steps = slow_search ? 8'd128 : 8'd64;
-    assign win_start = slow_search ? 8'(SEARCH_MID - 64) : 8'(SEARCH_MID - 32);
+    logic [12:0] win_steps;
+    logic [12:0] win_start;
+    assign win_steps = slow_search ? 13'd128 : 13'd64;
+    assign win_start = slow_search ? 13'(SEARCH_MID - 64) : 13'(SEARCH_MID - 32);
 
     // Steps of the search whose count is sampled
     logic        in_window;
-    assign in_window = (step >= 13'(win_start)) && (step < 13'(win_start) + 13'(win_steps));
+    assign in_window = (step >= win_start) && (step < win_start + win_steps);
 
     // Next enabled pixel, wrapping at the end of the frame
     logic [3:0]  next_pixel;
@@ -121,7 +121,7 @@ module rajir_seq #(
     // Search window step to code
     logic [12:0] win_index;
     logic [11:0] win_code;
-    assign win_index = step - 13'(win_start);
+    assign win_index = step - win_start;
     assign win_code = win_lo + (slow_search ? 12'(win_index[12:1]) : 12'(win_index));
 
     // Signed distance of a trip from the window centre
@@ -252,9 +252,9 @@ module rajir_seq #(
                     ibsec      <= 4'b0001 << sec_slot;
                     ota_en     <= 1'b1;
                     phi_b_q    <= 1'b1;
-                    acq_en     <= in_window || (step < 13'(win_start) &&
-                                                    step + 13'(ACQ_LEAD) >= 13'(win_start));
-                    count      <= (step < 13'(win_start)) ? win_lo :
+                    acq_en     <= in_window || (step < win_start &&
+                                                    step + 13'(ACQ_LEAD) >= win_start);
+                    count      <= (step < win_start) ? win_lo :
                                   in_window ? win_code : win_lo + 12'(CODES - 1);
                     sample     <= in_window;
 
@@ -278,7 +278,7 @@ module rajir_seq #(
                         first_sample <= 1'b0;
                     end
 
-                    if (step == 13'(win_start) + 13'(win_steps) + 13'd2) begin
+                    if (step == win_start + win_steps + 13'd2) begin
                         if (!found && !(sample_d2 && acq_sync[1])) begin
                             // No trip in the window: step up
                             bias_valid[pixel] <= 1'b0;

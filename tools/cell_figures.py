@@ -16,7 +16,7 @@ IB_STEP_LIMIT = 1e-9
 
 # Steps a real 2.08 ms slot spends in each measured phase, the transfer and the
 # conversion taken at their longest (OTA on through the whole ramp, no early cmp)
-PHASE_STEPS = {"xota": 4096 + 16, "settle": 120, "integ": 160, "conv": 8 + 1024 + 3}
+PHASE_STEPS = {"xota": 4096 + 16, "settle": 280, "integ": 160, "conv": 8 + 1024 + 3}
 PHASE_STEPS["idle"] = SLOT_STEPS - sum(PHASE_STEPS.values())
 
 REQUIRED = (["done", "fail", "vdd"]

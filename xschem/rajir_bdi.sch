@@ -35,19 +35,19 @@ C {lab_pin.sym} -180 -630 0 1 {name=l29 lab=aq}
 C {lab_pin.sym} -220 -600 0 0 {name=l30 lab=aqb}
 C {lab_pin.sym} -180 -570 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} -180 -600 0 1 {name=l32 lab=vss}
-T {Injection NMOS 4u/1u: 0.32 V of Vgs at 150 nA, slow_cold, with body effect} 300 -420 0 0 0.25 0.25 {}
+T {Injection NMOS 16u/1u: its low Vgs leaves the OTA room to drive it with M1 saturated, sf corner and 1.08 V included} 300 -420 0 0 0.25 0.25 {}
 T {MIS opens the injection drain while acq_en is high, so the replica alone carries the loop.} 300 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -300 0 0 {name=MIS l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 1 {name=l75 lab=x}
 C {lab_pin.sym} 320 -300 0 0 {name=l76 lab=aq}
 C {lab_pin.sym} 360 -270 0 1 {name=l77 lab=xi}
 C {lab_pin.sym} 360 -300 0 1 {name=l78 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -180 0 0 {name=MI l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -180 0 0 {name=MI l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -210 0 1 {name=l79 lab=xi}
 C {lab_pin.sym} 320 -180 0 0 {name=l80 lab=out}
 C {lab_pin.sym} 360 -150 0 1 {name=l81 lab=in}
 C {lab_pin.sym} 360 -180 0 1 {name=l82 lab=vss}
-T {Replica trip: MR (1u/1u) trips at the current density the injection has in a slot.} 300 40 0 0 0.25 0.25 {}
+T {Replica trip: MR (4u/1u) trips at the current density the injection has in a slot.} 300 40 0 0 0.25 0.25 {}
 T {The trip current and an equal sink on in come from two identical 0.5u/20u stacks on vbn,} 300 65 0 0 0.2 0.2 {}
 T {so the replica current flowing into in is returned and the trip lands at IS = 0.} 300 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 200 0 0 {name=MPS l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 600 270 0 1 {name=l91 lab=ps}
 C {lab_pin.sym} 560 300 0 0 {name=l92 lab=rd}
 C {lab_pin.sym} 600 330 0 1 {name=l93 lab=trip}
 C {lab_pin.sym} 600 300 0 1 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 420 0 0 {name=MR l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 420 0 0 {name=MR l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 390 0 1 {name=l95 lab=rd}
 C {lab_pin.sym} 440 420 0 0 {name=l96 lab=out}
 C {lab_pin.sym} 480 450 0 1 {name=l97 lab=in}

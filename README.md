@@ -7,70 +7,131 @@ a ramp search through the injection loop's own OTA, holds it on a capacitor, and
 skims the bias current IB with a cascoded source, so only the infrared signal
 current IS and a small pedestal reach the integrator. A single-slope conversion
 turns the integrated charge into a 10-bit code. The sequencer `rajir_seq`
-(SystemVerilog) runs the cell at 0.25 us a step.
+(SystemVerilog) runs the cell at 0.25 us a step. The analog core `rajir_core`
+is drawn in 68 x 68 um, the footprint of the 4 x 4 pixels it serves.
 
 ```
- pix[15:0] --sel--+-- in -----------------------------------------+
-                  |                                               |
-  rajir_ibsrc: IB into in (ibsec[3:0])           rajir_bdi: 5T OTA, (-) = in, (+) = hold
-  rajir_hold: CB, NMOS switch, dummy <-- ramp_bias   out -> injection NMOS gate
-                                                     replica trip current -> acq
+ pix[15:0] --sel--+-- in ---------------------------------------------+
+                  |                                                   |
+  rajir_ibsrc: IB into in (ibsec[3:0])        rajir_ota: 5T OTA, (-) = in, (+) = hold
+  rajir_hold: CB, NMOS switch, dummy <-- ramp_bias       out -> rajir_bdi: injection NMOS,
+                                                         replica trip current -> acq
   x (injection drain) -- rajir_mirror 8:1 -- imir -- rajir_integrator: CINT, reset, stop
                         rajir_comparator: (+) = ramp_conv, (-) = vint -- cmp
 ```
 
+![Layout of rajir_core](doc/rajir_core_layout.png)
+
 ## Results
 
-Figures come from `signoff sim` runs on the schematics (no layout yet), with the
-command, corner and netlist named in each row. The specification's limits are in
-`signoff/rajir.limits.toml`; every row that is not met stands in `signoff/pending`
-with its reason.
+Each row of the specification and of the project is given in three views:
 
-All figures below come from one whole run, `signoff run signoff/rajir.toml`, on
-the schematic netlists with estimated wire loads (no layout yet), at the
-locked corners typ (tt, 1.2 V, 27 C, section 2), slow_cold (ss, 1.08 V, -20 C,
-section 0, wcs passives) and fast_hot (ff, 1.32 V, 50 C, section 3, bcs
-passives). The last column gives the row's status in that run.
+* *extracted*: every leaf but the pixel switches simulated from its extracted
+  layout, leaf by leaf, with `rajir_core` and `rajir_cell` assembled in SPICE.
+  These figures come from the whole run `signoff run signoff/rajir.toml`,
+  except the rows of the cell testbench (power and the three main-function
+  rows), which come from `signoff sim signoff/rajir.toml cell -j 4 --samples 0`
+  after the search latency taken back at the transfer was set to 25 codes
+  (design notes, Search latency taken back at the transfer).
+* *core*: the held-bias error on the drawn and extracted core alone, from
+  `signoff run signoff/rajir_core.toml`.
+* *schematic*: every leaf from its schematic, from `signoff sim
+  signoff/rajir.toml hold linearity loop swing noise cell start trip comparator
+  --schematic -j 8`.
 
-| row (figure) | limit | typ | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| held-bias error (hold.error_mv) | -2 to 2 mV | -0.052 | +0.013 | -0.361 | met |
-| nonlinearity (linearity.inl_pct) | at most 0.5 % FS | 0.041 | 0.030 | 0.028 | met |
-| loop phase margin (loop.pm_deg) | at least 55 deg | 79.5 | 80.4 | 78.3 | met |
-| linear swing, mean - 3 sigma of 40 samples (swing.linear_swing_v) | at least 0.45 V | | 0.947 | | met |
-| noise (noise.noise_pa) | at most 80 pA | 1329 | 404 | 2062 | unmet, pending |
-| power (cell.power_uw) | at most 9.6 uW | 1.35 | | | met |
-| main function at typ (cell.bias_error_mv) | -2 to 2 mV | -0.118 | | | met |
-| main function (cell.bias_error_mv) | -2 to 2 mV | -0.118 | -0.966 | -0.796 | met |
-| section edge, 32.5 C in section 3 (cell.bias_error_mv) | -2 to 2 mV | | | +0.109 | met |
-| model agreement (model.step_error_lsb) | at most 2 LSB | | | | not built, pending |
-| logic testbench, reset, slack, violations | see the limits | | | | not built, pending |
+The pixel switches (`rajir_pixsel`) are not part of the drawn core and are
+simulated from their schematic in every view, so signoff reports cell-level rows
+as "on the schematic". The corners are typ (tt, 1.2 V, 27 C, section 2),
+slow_cold (ss, 1.08 V, -20 C, section 0, wcs passives) and fast_hot (ff,
+1.32 V, 50 C, section 3, bcs passives). Rows that are not met are listed in
+`signoff/pending` with their reasons, which CI prints. Ten further crossings of
+the specification's ranges (`make crossings`) met every row they ran; the design
+notes (Crossings) give their figures.
+
+| row (figure) | limit | view | typ | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|---|
+| held-bias error (hold.error_mv) | -2 to 2 mV | schematic | -0.108 | +0.022 | -0.626 | met |
+| held-bias error (hold.error_mv) | -2 to 2 mV | extracted | -0.086 | -0.003 | -0.476 | met |
+| held-bias error (hold.error_mv) | -2 to 2 mV | core | -0.083 | -0.174 | -0.451 | met |
+| nonlinearity (linearity.inl_pct) | at most 0.5 % FS | schematic | 0.000 | 0.057 | 0.073 | met |
+| nonlinearity (linearity.inl_pct) | at most 0.5 % FS | extracted | 0.048 | 0.038 | 0.042 | met |
+| loop phase margin, slot / search (loop.pm_deg) | at least 55 deg | schematic | 77.1 / 93.2 | 76.9 / 92.1 | 76.2 / 80.9 | met |
+| loop phase margin, slot / search (loop.pm_deg) | at least 55 deg | extracted | 77.4 / 92.7 | 77.3 / 91.1 | 76.4 / 80.9 | met |
+| linear swing, mean - 3 sigma of 40 samples (swing.linear_swing_v) | at least 0.45 V | schematic |  | 0.946 |  | met |
+| linear swing, mean - 3 sigma of 40 samples (swing.linear_swing_v) | at least 0.45 V | extracted |  | 0.946 |  | met |
+| noise (noise.noise_pa) | at most 80 pA | schematic | 529 | 165 | 820 | unmet, pending |
+| noise (noise.noise_pa) | at most 80 pA | extracted | 529 | 165 | 820 | unmet, pending |
+| power (cell.power_uw) | at most 9.6 uW | schematic | 3.13 |  |  | met |
+| power (cell.power_uw) | at most 9.6 uW | extracted | 3.14 |  |  | met |
+| main function at typ (cell.bias_error_mv) | -2 to 2 mV | schematic | +0.515 |  |  | met |
+| main function at typ (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.374 |  |  | met |
+| main function (cell.bias_error_mv) | -2 to 2 mV | schematic | +0.515 | -0.860 | -0.447 | met |
+| main function (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.374 | -0.816 | -0.390 | met |
+| section edge, 32.5 C in section 3 (cell.bias_error_mv) | -2 to 2 mV | schematic |  |  | +1.073 | met |
+| section edge, 32.5 C in section 3 (cell.bias_error_mv) | -2 to 2 mV | extracted |  |  | +0.924 | met |
+| mirror start, 5 to 20 nA (start.error_lsb) | at most 1 LSB | schematic | 0.0001 | 0.019 | 0.23 | met |
+| mirror start, 5 to 20 nA (start.error_lsb) | at most 1 LSB | extracted | 0.0001 | 0.023 | 0.17 | met |
+| held-bias error, 6 samples (hold.error_mv) | -2 to 2 mV | schematic |  | -0.02 to +0.04 |  | met |
+| held-bias error, 6 samples (hold.error_mv) | -2 to 2 mV | extracted |  | -0.01 to +0.01 |  | met |
+| trip point, 12 samples (trip.error_mv) | -1.5 to 1.5 mV | schematic |  | -0.83 to +0.53 |  | met |
+| trip point, 12 samples (trip.error_mv) | -1.5 to 1.5 mV | extracted |  | -0.45 to +0.98 |  | met |
+| comparator offset, 20 samples (comparator.trip_codes) | at most 15 codes | schematic | 1.0 to 9.0 |  |  | met |
+| comparator offset, 20 samples (comparator.trip_codes) | at most 15 codes | extracted | 3.0 to 10.0 |  |  | met |
+| model agreement (model.step_error_lsb) | at most 2 LSB |  |  |  |  | not built, pending |
+| logic testbench, reset, slack, violations | see the limits |  |  |  |  | not built, pending |
 
 The cell testbench runs the whole cell with `rajir_seq` in d_cosim, two thermal
-pixels at RB -10 % (p0) and +10 % (p1), their search windows, and a 0 K, a 1 K
-and a -0.5 K slot for each, with the clock stopped for 31 ms between a pixel's
-slots. Its other figures in the same run:
+pixels at RB -10 % (p0) and +10 % (p1), their search windows, and for each a 0 K,
+a 1 K, a -0.5 K and a 3 K cold slot (the last reads IB), with the clock stopped for
+31 ms between a pixel's slots. Its other figures, extracted, from `signoff sim signoff/rajir.toml cell -j 4 --samples 0`:
 
 | figure | typ | slow_cold | fast_hot | fast_hot at 32.5 C |
 |---|---|---|---|---|
-| bias error p0 / p1 (mV) | -0.118 / +0.044 | -0.398 / -0.966 | -0.796 / -0.538 | -0.082 / +0.109 |
-| codes p0: 0 K, 1 K, -0.5 K | 339, 515, 254 | 103, 198, 51 | 567, 795, 457 | 437, 697, 312 |
-| codes p1: 0 K, 1 K, -0.5 K | 281, 456, 196 | 81, 176, 32 | 478, 705, 368 | 369, 629, 243 |
-| search frames to acquire | 3 | 2 | 3 | 2 |
-| power (uW) | 1.35 | 1.12 | 1.65 | 1.60 |
+| bias error p0 / p1 (mV) | -0.07 / +0.37 | -0.79 / -0.82 | -0.39 / +0.29 | +0.49 / +0.92 |
+| codes p0: 0 K, 1 K, -0.5 K | 311, 489, 224 | 87, 181, 41 | 522, 756, 409 | 419, 688, 290 |
+| codes p1: 0 K, 1 K, -0.5 K | 266, 444, 179 | 71, 166, 24 | 455, 689, 341 | 358, 625, 231 |
+| IS at 0 K, p0 / p1 (nA) | 61.8 / 52.9 | 18.7 / 15.3 | 95.6 / 83.5 | 76.0 / 64.9 |
+| search frames to acquire | 3 | 4 | 2 | 3 |
+| power (uW) | 3.14 | 2.72 | 3.65 | 3.60 |
+
+Each drawn leaf has a configuration of its own, which holds it to zero DRC
+errors, an LVS match and one row on the leaf alone, extracted
+(`signoff run signoff/rajir_LEAF.toml`):
+
+| leaf | row (figure) | limit | typ | slow_cold | fast_hot | size (um) |
+|---|---|---|---|---|---|---|
+| rajir_ota | gain (ota.gain_db) | at least 25 dB | 38.1 | 38.5 | 37.2 | 29.40 x 12.40 |
+| rajir_bdi | trip_offset (bdi.trip_offset_na) | at most 1 nA | 0.61 | 0.56 | 0.75 | 24.14 x 15.00 |
+| rajir_ibsrc | ib_error (ibsrc.ib_error_pct) | at most 3 % | 0.002 | 1.99 | 0.95 | 29.25 x 48.00 |
+| rajir_ibsrc | ib_settling (ibsrc.ib_settle_pct) | at most 0.8 % | 0.0002 | 0.0001 | 0.0001 | |
+| rajir_ibsrc | ib_compliance (ibsrc.ib_in_delta_pct) | at most 0.1 % | | 0.0017 | | |
+| rajir_mirror | ratio_error (mirror.ratio_error_pct) | at most 1 % | 0.062 | 0.058 | 0.440 | 30.04 x 10.62 |
+| rajir_integrator | reset_level (integrator.reset_mv) | -1 to 1 mV | 0.00002 | 0.000003 | 0.0002 | 37.40 x 38.60 with CINT |
+| rajir_comparator | trip_level (comparator.trip_mv) | at most 5 mV | 0.50 | 0.50 | 0.002 | 22.40 x 11.94 |
+| rajir_hold | injection (hold.injection_mv) | at most 0.2 mV | 0.053 | 0.055 | 0.061 | spans the core (CB's plates) |
+| rajir_bias | unit_current (bias.unit_error_pct) | at most 10 % | 0.40 | 1.16 | 1.95 | 29.34 x 14.75 |
+
+The core is 68.00 x 68.00 um, 4624 um2 (`rajir_core.area_um2` of
+`signoff run signoff/rajir_core.toml`), with zero DRC errors and an LVS match of
+152 devices and 19 ports. Its picture is at the top of this file.
 
 The noise row fails on the OTA input pair's flicker noise. A pair large enough
-for it would discharge the hold capacitor faster than the held-bias error
-allows, and the held-bias error is the specification's main figure, so it wins.
-The design notes give the analysis and the attempts.
+for it would discharge the hold capacitor faster than the held-bias error allows,
+and the held-bias error is the specification's main figure, so it wins. The
+design notes give the bound (Input pair size and the noise bound).
 
 ## Getting started
 
 The project needs the tools of the machine it was built on: ngspice 45 with
-d_cosim, xschem, Icarus Verilog, Verilator, Yosys with read_slang, Python 3 and
-the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's
-sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that every failure is on the pending list.
+d_cosim, xschem, KLayout with the kit's PCells, Magic and Netgen (which signoff
+runs), Icarus Verilog, Verilator, Yosys with read_slang, Python 3 and the IHP
+SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off
+command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that every failure is on the pending list.
+
+Build every netlist, layout and the sequencer:
+
+    make all
 
 Run the main job, the whole cell at the typical corner, which prints the codes of
 both pixels and their bias errors:
@@ -81,16 +142,21 @@ Run the tests:
 
     make test
 
-`make sim BENCH=<bench> CORNER=<corner>` runs any testbench (hold, linearity, loop,
-swing, noise, cell) at one corner (typ, slow_cold, fast_hot). `make signoff` runs
-every configuration in `signoff/` whole, as CI does in `.ci/run`.
+| target | does |
+|---|---|
+| `make sim BENCH=<bench> CORNER=<corner>` | one testbench at one corner (hold, linearity, loop, swing, noise, cell, start, trip, comparator; typ, slow_cold, fast_hot) |
+| `make signoff` | every configuration in `signoff/` whole, as CI does in `.ci/run` |
+| `make layout` | every leaf's layout and the core's, into build/gds |
+| `make picture` | doc/rajir_core_layout.png from the core's layout |
+| `make hold-leakage CORNER=<corner>` | the hold node's currents device by device, on the schematic |
+| `make crossings JOBS=<n>` | each block's shortest testbench at the ten crossings of the specification's ranges |
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| ibref | in | 0.5 uA drawn out of the pin, the IB reference |
+| ibref | in | 2 uA drawn out of the pin, the IB reference; the pin sits at 0.13 V at slow_cold |
 | iamp | in | 200 nA into the pin, the amplifier bias |
 | ibsec[3:0] | in | IB temperature section, one-hot; all low turns IB off |
 | ramp_bias | in | bias ramp, 0.20 to 0.60 V, 97.66 uV a code |
@@ -106,16 +172,23 @@ every configuration in `signoff/` whole, as CI does in `.ci/run`.
 | sel[15:0] | in | pixel select (rajir_cell only) |
 | pix[15:0] | inout | pixel terminals, bolometers to vss (rajir_cell only) |
 
-The mirror's output `imir` is a net of its own between `rajir_mirror` and
-`rajir_integrator`, because the integrator's stop switch must park it while
-CINT holds. `rajir_ibsrc` has a `vss` pin for the buffers of its section inputs.
+The core's pins lie on its boundary on Metal3 and Metal4; the nets that the
+testbenches probe (hold, vint, x, out, vbn, vbpc, imir) carry labels in its top
+cell. The mirror's output `imir` is a net of its own between `rajir_mirror` and
+`rajir_integrator`, because the integrator's stop switch must park it while CINT
+holds.
 
 ## Sequencer
 
 `rajir_seq` holds, for each pixel, a 12-bit bias code, its section and a valid
 bit. Every slot starts with one idle step in which it latches the section and
 chooses the phase, so `cal`, `run` and `ibsec_in` may change while the clock is
-stopped.
+stopped. A slot transfers code + pedestal - 20 to the hold (the search decides
+about 20 codes late, and the transfer takes them back), settles 280 steps (70 us)
+with the pixel, IB and the OTA on, integrates 160 steps and converts. A windowed
+transfer dwells 8 steps on its target before the hold opens. A search window
+samples 64 codes at two steps a code and is centred 90 us after IB turns on, as
+the integration's middle is.
 
 | port | direction | function |
 |---|---|---|
@@ -150,15 +223,17 @@ instead of converting a 64-code window around an expected code: the 0 K code
 moves with the bias error that the testbench measures, so it cannot be known to
 32 codes before the run.
 
+
 ## Files
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
 | spice/ | `rajir_core` (every leaf but the pixel switches) and `rajir_cell` |
+| layout/ | one KLayout script a leaf, the core's, the shared drawing primitives and the picture |
 | rtl/ | `rajir_seq` and its d_cosim wrapper |
 | benches/ | testbenches, the thermal bolometer model and the cell testbench's host |
 | tools/ | scripts that compute figures from testbench output |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests of the scripts and the bolometer model |
-| doc/ | design review and design notes |
+| signoff/ | the configurations, the locked limits, the leaves' corners, the crossings and the pending list |
+| tests/ | unit tests of the scripts and the bolometer model, and the planted faults |
+| doc/ | design review, design notes, layout notes and the core's picture |
