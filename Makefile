@@ -80,7 +80,7 @@ hold-leakage: all
 # verdict lines go to build/crossings/summary
 JOBS ?= 4
 crossings: all
-	@mkdir -p build/crossings
+	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
 	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/crossings/rajir.toml $$0 --corner $$1 --samples 0 \
 	        --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.log 2>&1; \

@@ -87,35 +87,53 @@ set section = "$&value"
 let value = v(vdd)
 set vdd_v = "$&value"
 
-* Step of 0.25 us and the bias LSB. The search window starts at step 296 with two steps
-* a code and centres on step 360, 90 us after IB on. A windowed transfer starts 16 codes
-* low, dwells 8 steps on its target and opens half a step later.
+* Step of 0.25 us and the bias LSB. The search window starts at step 296 (rajir_seq's
+* SEARCH_MID - 64) with two steps a code and centres on step 360, 90 us after IB on;
+* acq_en rises 16 steps (ACQ_LEAD) before it, and the search ends 3 steps after the
+* window. A windowed transfer starts 16 codes low, dwells 8 steps on its target and
+* opens half a step later.
 set lsb = 97.65625e-6
 set step = 0.25e-6
 set edge = 2e-9
 set t_search = 10e-6
-set t_previous = 125e-6
-set t_transfer = 150e-6
+set win_start = 296
+set win_steps = 128
 
-* Times of the control edges
+* Steps of the search: acq_en on and off, the last step, and the decision two steps
+* after the window's centre
+let value = $win_start - 16
+set acq_step = "$&value"
+let value = $win_start + $win_steps
+set acq_off_step = "$&value"
+let value = $acq_off_step + 3
+set done_step = "$&value"
+let value = $win_start + $win_steps / 2 + 2
+set acquired_step = "$&value"
+
+* Times of the control edges; the previous pixel's transfer starts 8.25 us after the
+* search and this pixel's 25 us after that
 let value = $t_search + $edge
 set t_search_e = "$&value"
-let value = $t_search + 427 * $step
+let value = $t_search + $done_step * $step
 set t_done = "$&value"
 let value = $t_done + $edge
 set t_done_e = "$&value"
-let value = $t_search + 280 * $step
+let value = $t_search + $acq_step * $step
 set t_acq = "$&value"
 let value = $t_acq + $edge
 set t_acq_e = "$&value"
-let value = $t_search + 424 * $step
+let value = $t_search + $acq_off_step * $step
 set t_acq_off = "$&value"
 let value = $t_acq_off + $edge
 set t_acq_off_e = "$&value"
-let value = $t_search + 427.5 * $step
+let value = $t_done + 0.5 * $step
 set t_phi_done = "$&value"
 let value = $t_phi_done + $edge
 set t_phi_done_e = "$&value"
+let value = $t_done + 8.25e-6
+set t_previous = "$&value"
+let value = $t_previous + 25e-6
+set t_transfer = "$&value"
 let value = $t_previous + $edge
 set t_previous_e = "$&value"
 let value = $t_previous + 0.5 * $step
@@ -138,7 +156,7 @@ let value = $t_transfer + 25 * $step
 set t_settle = "$&value"
 let value = $t_settle + $edge
 set t_settle_e = "$&value"
-let value = $t_search + 362 * $step - $edge
+let value = $t_search + $acquired_step * $step - $edge
 set t_acquired = "$&value"
 let value = $t_open + 1e-6
 set t_opened = "$&value"
@@ -273,15 +291,15 @@ foreach level 0 1
   let count = 0
   let t_edge = $t_search
   let j = 0
-  while j lt 428
+  while j le $done_step
     let now = $code - 32
-    if j ge 296
-      let now = $code - 32 + floor((j - 296) / 2)
+    if j ge $win_start
+      let now = $code - 32 + floor((j - $win_start) / 2)
     end
-    if j ge 424
+    if j ge $acq_off_step
       let now = $code + 31
     end
-    if j ge 427
+    if j ge $done_step
       let now = 0
     end
     let points[n] = t_edge
