@@ -23,9 +23,9 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 CROSSINGS := ff_hot_low ss_cold_high ss_hot_low ff_cold_high ss_cold_bcs ff_hot_wcs \
              sf_cold_low fs_cold_low sf_hot_low fs_hot_low
-CROSSING_BENCHES := hold trip start loop linearity comparator ota bdi ibsrc mirror integrator hold_injection bias
+CROSSING_BENCHES := hold trip latency start loop linearity comparator ota bdi ibsrc mirror integrator hold_injection bias
 
-.PHONY: all netlists rtl layout picture sim hold-leakage crossings signoff test test-unit test-rtl clean
+.PHONY: all netlists rtl layout picture sim hold-leakage crossings signoff acquire-logic test test-unit test-rtl clean
 
 all: netlists rtl layout build/core/rajir_core.spice
 
@@ -57,15 +57,22 @@ build/gds/rajir_core.gds: $(filter-out build/gds/rajir_core.gds,$(GDS))
 picture: build/gds/rajir_core.gds
 	$(KLAYOUT) -r layout/picture.py
 
-# Sequencer and the cell testbench's host, compiled by Verilator for d_cosim
-rtl: build/rtl/host/cell_host.so
+# Testbench hosts around the sequencer, compiled by Verilator for d_cosim
+rtl: build/rtl/host/cell_host.so build/rtl/acquire/acquire_host.so
+
+define vlnggen
+@rm -rf $(@D) && mkdir -p $(@D)
+cd $(@D) && ngspice vlnggen -- --top-module $(basename $(@F)) $(^:%=../../../%) > vlnggen.log 2>&1 \
+    || { cat vlnggen.log; exit 1; }
+@test -f $(@D)/.so || { cat $(@D)/vlnggen.log; exit 1; }
+mv $(@D)/.so $@
+endef
 
 build/rtl/host/cell_host.so: benches/cell_host.sv rtl/rajir_seq.sv
-	@rm -rf build/rtl/host && mkdir -p build/rtl/host
-	cd build/rtl/host && ngspice vlnggen -- --top-module cell_host $(^:%=../../../%) > vlnggen.log 2>&1 \
-	    || { cat vlnggen.log; exit 1; }
-	@test -f build/rtl/host/.so || { cat build/rtl/host/vlnggen.log; exit 1; }
-	mv build/rtl/host/.so $@
+	$(vlnggen)
+
+build/rtl/acquire/acquire_host.so: benches/acquire_host.sv rtl/rajir_seq.sv
+	$(vlnggen)
 
 # Run one bench at one corner
 sim: all
@@ -94,6 +101,15 @@ signoff: all
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
+
+# Search logic against a cell whose decision lags the count, compiled by Verilator, for the
+# acquire_logic bench
+acquire-logic:
+	@dir=$${SIGNOFF_DIR:-build/acquire_logic}; mkdir -p $$dir && \
+	    verilator --binary --timing -j 1 --top-module acquire_tb --Mdir $$dir/obj \
+	        -o acquire_tb benches/acquire_tb.sv rtl/rajir_seq.sv > $$dir/verilator.log 2>&1 \
+	        || { cat $$dir/verilator.log; exit 1; }; \
+	    $$dir/obj/acquire_tb
 
 test: test-unit test-rtl
 

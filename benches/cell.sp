@@ -37,6 +37,10 @@ xbolo0 bolo0 0 scene heat0 rohm0 rajir_bolometer r300=180k
 vbolo1 pix[1] bolo1 0
 xbolo1 bolo1 0 scene heat1 rohm1 rajir_bolometer r300=220k
 
+* Start both pixels at the ambient temperature. The operating point would otherwise put
+* pixel 0's thermal node at the steady state of the start-up's current, up to 90 K.
+.ic v(heat0)=0 v(heat1)=0
+
 * Idle pixels
 rpix2 pix[2] 0 200k
 rpix3 pix[3] 0 200k

@@ -33,6 +33,78 @@ window turns the pixel, IB and the OTA on together and samples its 64 codes at
 two steps a code from step 296, so that its centre falls 90 us after IB on, as
 the integration's middle does.
 
+A window that has not decided by its last code keeps the count there and judges
+``acq`` for up to 64 more steps (``ACQ_TAIL``); a decided window ends two steps
+after its last code, as before. A window with no decision moves the next one
+56 codes up, and a trip at the first sample moves it 56 codes down
+(``SEARCH_STEP``), so consecutive windows share 8 codes. A decision more than
+4 codes from the centre moves the next window's centre half-way to it, and a
+decision on the window's last code (from its tail) moves the centre there. From
+reset a pixel reaches the top of the ramp in at most 72 windows.
+
+Decision latency of the search
+   ``acq`` rises well after the count passes the trip, because the OTA's output
+   has to climb from where the sink parks it before the replica carries the
+   trip current. The latency testbench (``benches/latency.sp``) finds the static
+   trip by a sweep of the hold, as the trip testbench does, and then climbs a
+   staircase of one code a step, or two, from 4.5 and from 63.5 codes below it.
+   The longer the count rests below the trip, the longer the latency, up to
+   about 13 us. Row ``search_latency_tail`` keeps the latency from a window's
+   bottom within 60 of the tail's 64 steps. A window settles where the count
+   rests D codes below the trip with D plus the latency near 32 codes, its
+   centre; row ``search_latency_centred`` keeps the latency from 4.5 codes below
+   within 27 codes, so that such a D exists. A full move onto an off-centre
+   decision overshoots where the latency rises steeply with D, which is why the
+   centre moves half-way. The figures are in the README's table.
+
+   The search logic testbench (``benches/acquire_tb.sv``, row ``acquire_logic``,
+   compiled by Verilator) runs ``rajir_seq`` against a cell model whose latency
+   grows with the count's distance below the trip before the window. Its seven
+   models are a flat 4 steps, and fits to the latency testbench at slow_cold
+   (12 steps flat), typ (15 steps plus 0.40 a code, up to 38), fast_hot (18 plus
+   0.50, up to 39), ss_hot_low (21 plus 0.44, up to 54) and ff_hot_wcs (23 plus
+   0.29, up to 48), and 19 steps plus 0.65 a code up to 60, which lies beyond
+   both latency rows. At both speeds it acquires sixteen pixels from reset and
+   after a move of 70 codes, with trips spaced 90 codes apart, in the last 16
+   codes below multiples of 64, and 3 codes apart across every boundary, and
+   once more in full slots: 1152 cases, each a valid code within 5 codes of
+   trip plus latency.
+
+Pixel lost at a window's end
+   The first search stepped its windows by their full 64 codes and judged only
+   the steps inside a window. A decision that arrived after the last sampled
+   step was not the window's, so the next window moved 64 codes up, where its
+   first sample sat above the trip and moved it back down. Such a pixel never got
+   a code, and only ``search_req`` said so. A trip just below a window's first
+   code was lost the same way at any latency. Against the logic testbench above
+   the first search leaves 574 of the 1152 cases without a valid code, at both
+   speeds and with every latency model. The cell testbench had not shown it,
+   because its host starts each search from a hint near the code.
+
+   Three changes mend it. The windows share 8 codes, so a trip on a boundary is
+   crossed by both. A window judges ``acq`` through its tail, so a decision that
+   lands within 64 steps of its end is its own. An off-centre decision moves the
+   centre half-way: with a full move, the ss_hot_low model and the 0.65 model
+   alternated between a window whose start sat above the trip and a window far
+   below it, and 40 cases stayed without a code. The first tail also
+   let the samples still in the synchroniser reach the next pixel's slot when a
+   search ended early in window mode, which stepped that pixel down; the slot
+   boundary now clears them.
+
+   The whole cell at the case first reported (slow corner, 1.08 V, -2.5 C,
+   section 0, one step a code, 200 kohm pixels) did not lose a pixel with the
+   first search in three runs of four pixels, with first windows ending at 793
+   to 802, 797 to 803 and 804 to 810 (``signoff sim signoff/rajir.toml acquire
+   --corner slow_cold --at temp=-2.5`` on copies of the testbench). Every pixel
+   had a valid code by the fifth search frame. In the third run two windows saw
+   no decision and the next window, 64 codes up, found the trip after its first
+   sample, so the trip at that window's start lay above its first code. These
+   runs had pixel 0 hot at the start (below). The row ``acquire_cell`` keeps the
+   testbench with first windows ending at 804 to 813. With the present search
+   and the thermal start mended, two of the four windows decide in their tail and
+   every pixel has a valid code after three search frames (``signoff sim
+   signoff/rajir.toml acquire --corner slow_cold --at temp=-2.5``).
+
 Search latency taken back at the transfer
    The search decides later than the bias at which IS is zero. At the trip the
    replica carries only the trip current, so the loop in the search is slow
@@ -46,8 +118,10 @@ Search latency taken back at the transfer
    device at 16u/1u and the 70 us settle, 20 codes gave -0.35 to +1.41 mV
    (``signoff run signoff/rajir.toml``): the longer heating before the decision
    and the integration's middle, and the slower search loop, moved every case
-   up by 0.3 to 0.8 mV. The present 25 codes take 0.49 mV back and give -0.82 to
-   +0.92 mV (``signoff sim signoff/rajir.toml cell -j 4 --samples 0``). The
+   up by 0.3 to 0.8 mV. The present 25 codes take 0.49 mV back and gave -0.82 to
+   +0.92 mV (``signoff sim signoff/rajir.toml cell -j 4 --samples 0``), and
+   -0.89 to +0.92 mV with the search's half-way re-centre (``signoff run
+   signoff/rajir.toml``). The
    latency grows as the trip current falls, so a change of ``vbn``, of the trip
    stacks, of the injection device or of the settle calls for the same
    measurement again.
@@ -175,6 +249,20 @@ Pedestal without self-heating
    bcs, N x CINT = 14.2 pF). The row ``function_section_edge`` runs the cell at
    32.5 C in section 3.
 
+Pixel 0 hot at the start of a testbench
+   For the first microsecond the cell and search testbenches select pixel 0 with
+   the OTA off, and the operating point passes about 2.5 uA through it (``in`` at
+   0.18 V at slow_cold and -2.5 C). The operating point solves the pixel's
+   thermal node at the steady state of that current, 91 K above ambient, which
+   then cools with its 10 ms time constant: 4 K after the first 31 ms pause. In
+   the search testbench pixel 0's first two windows saw the trip far below the
+   count and stepped down, so it had a valid code only in the sixth search frame
+   (``signoff run signoff/rajir.toml``). Both testbenches now start every
+   thermal node at ambient with ``.ic``. The cell testbench's figures at its
+   four cases came out the same to the last digit with the change (``signoff
+   sim signoff/rajir.toml cell --corner C --samples 0``), since pixel 0 had
+   cooled by the search frame that gave it a valid code.
+
 Sequencer not reset in co-simulation
    The host first held ``rst_n`` low from time 0 with no clock edge. Under
    d_cosim the asynchronous reset never saw a falling edge and the sequencer
@@ -227,16 +315,18 @@ pixel's slots. You run it with ``make sim BENCH=cell CORNER=typ``.
 ==========================  ===================  ===================  ===================  ===================
 figure                      typ                  slow_cold            fast_hot             fast_hot at 32.5 C
 ==========================  ===================  ===================  ===================  ===================
-bias error p0 / p1 (mV)     -0.07 / +0.37        -0.79 / -0.82        -0.39 / +0.29        +0.49 / +0.92
-codes p0: 0 K, 1 K, -0.5 K  311, 489, 224        87, 181, 41          522, 756, 409        419, 688, 290
-codes p1: 0 K, 1 K, -0.5 K  266, 444, 179        71, 166, 24          455, 689, 341        358, 625, 231
-IS at 0 K, p0 / p1 (nA)     61.8 / 52.9          18.7 / 15.3          95.6 / 83.5          76.0 / 64.9
-search frames to acquire    3                    4                    2                    3
+bias error p0 / p1 (mV)     -0.07 / +0.18        -0.89 / -0.82        -0.39 / +0.19        +0.59 / +0.92
+codes p0: 0 K, 1 K, -0.5 K  311, 489, 224        86, 181, 40          522, 756, 409        423, 691, 294
+codes p1: 0 K, 1 K, -0.5 K  261, 440, 175        71, 166, 24          451, 685, 338        358, 625, 231
+IS at 0 K, p0 / p1 (nA)     61.8 / 52.0          18.5 / 15.3          95.6 / 82.8          76.7 / 64.9
+search frames to acquire    6                    7                    2                    7
 power (uW)                  3.14                 2.72                 3.65                 3.60
 ==========================  ===================  ===================  ===================  ===================
 
-These figures come from ``signoff sim signoff/rajir.toml cell -j 4 --samples 0``
-with ``ACQ_LATENCY`` at 25, every leaf but the pixel switches extracted. The
+These figures come from the whole run ``signoff run signoff/rajir.toml`` with
+``ACQ_LATENCY`` at 25 and the search's half-way re-centre, every leaf but the
+pixel switches extracted. The half-way re-centre takes three to four more
+search frames than the full one did (3, 4, 2 and 3 frames before). The
 schematic's bias errors are in the README's results table.
 
 Front end: OTA, injection, replica trip and bias hold
@@ -1019,7 +1109,14 @@ mirror_ratio_error          1 %         0.44 ff_hot_wcs      0.05 ss_hot_low
 integrator_reset_level      +/-1 mV     0.0002 ff_hot_wcs    0.000003 ss_hot_low
 hold_injection              0.2 mV      0.067 ss_cold_bcs    0.043 fs_cold_low
 bias_unit_current (bias)    10 %        3.5 ff_cold_high     0.12 ss_cold_high
+search_latency_tail         60 steps    53.8 ss_hot_low      19.9 ss_cold_bcs
+search_latency_centred      27 codes    22.8 ff_hot_wcs      15.5 ss_cold_bcs
 ==========================  ==========  ===================  ===================
+
+The two latency rows came later than the rest, from ``signoff sim
+signoff/crossings/rajir.toml latency --corner C --samples 0`` at each crossing,
+with the windows' tail and half-way re-centre in place (Decision latency of the
+search); the other rows are from the run before.
 
 The trip testbench's error (no row without samples) stayed within 0.02 to
 0.16 mV, and the comparator's trip within 0.004 to 1.0 codes, at every crossing.

@@ -202,7 +202,7 @@ testbenches, are below. The figures of each covering run are in the README.
        device is cut off, over exactly the steps of the 0 K slot's integration; the figure
        script fails when the current under the marker is not flat to 1 nA. The offset was
        the search's latency: the sequencer takes ``ACQ_LATENCY`` codes (25 since the 70 us
-       settle) back at the transfer, which centres the errors at -0.82 to +0.92 mV extracted
+       settle) back at the transfer, which centres the errors at -0.89 to +0.92 mV extracted
        (design notes, Search latency taken back at the transfer).
      - ``cell`` testbench at every corner and ``function_section_edge``; the test of
        ``cell_figures`` with a 24 nA step under the marker.
@@ -258,6 +258,11 @@ testbenches, are below. The figures of each covering run are in the README.
        first microsecond, so the operating point converges by gmin stepping; the
        design notes (Start of the cell testbench) say why nothing can start wrong.
      - ``cell`` testbench logs at every corner.
+   * - F8
+     - A pixel whose decision lands after a window's end is never acquired.
+     - Serious
+     - Windows share 8 codes, judge ``acq`` 64 steps more, and re-centre half-way.
+     - Rows ``acquire_logic``, ``acquire_cell`` and the two latency rows.
 
 Crossed corners
 ---------------

@@ -11,7 +11,9 @@ module rajir_seq #(
     parameter int ACQ_LATENCY  = 25,
     parameter int INTEG_STEPS  = 160,
     parameter int CONV_LEAD    = 8,
-    parameter int RECENTRE     = 4
+    parameter int RECENTRE     = 4,
+    parameter int SEARCH_STEP  = 56,
+    parameter int ACQ_TAIL     = 64
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -60,6 +62,7 @@ module rajir_seq #(
     } phase_t;
 
     localparam int CODES = 64;
+    localparam int TOP_CENTRE = 4096 - CODES / 2;
 
     // Per-pixel state
     logic [11:0] bias_code [16];
@@ -91,6 +94,12 @@ module rajir_seq #(
     // Steps of the search whose count is sampled
     logic        in_window;
     assign in_window = (step >= win_start) && (step < win_start + win_steps);
+
+    // Steps after the window in which a late decision still counts, the count resting on
+    // the window's last code
+    logic        in_tail;
+    assign in_tail = (step >= win_start + win_steps) &&
+                     (step < win_start + win_steps + 13'(ACQ_TAIL));
 
     // Next enabled pixel, wrapping at the end of the frame
     logic [3:0]  next_pixel;
@@ -124,9 +133,24 @@ module rajir_seq #(
     assign win_index = step - win_start;
     assign win_code = win_lo + (slow_search ? 12'(win_index[12:1]) : 12'(win_index));
 
+    // Next window up; windows overlap by CODES - SEARCH_STEP codes, so a trip on a boundary
+    // is crossed by both
+    logic [12:0] step_up;
+    assign step_up = 13'(win_lo) + 13'(CODES / 2 + SEARCH_STEP);
+
     // Signed distance of a trip from the window centre
     logic signed [13:0] trip_offset;
     assign trip_offset = $signed({2'b00, count_d2}) - $signed({2'b00, win_lo}) - 14'sd32;
+
+    // Next centre after an off-centre decision: half-way to it, because a full move
+    // shortens the latency and overshoots where the count rests close below the trip.
+    // A decision on the window's last code (in its tail) moves the centre there.
+    logic        centred;
+    logic [12:0] centre_sum;
+    logic [11:0] recentred;
+    assign centred = (trip_offset <= 14'(RECENTRE)) && (trip_offset >= -14'(RECENTRE));
+    assign centre_sum = 13'(win_lo) + 13'(CODES / 2) + 13'(count_d2);
+    assign recentred = (count_d2 == win_lo + 12'(CODES - 1)) ? count_d2 : 12'(centre_sum >> 1);
 
     // Next pixel, and this slot's transfer target and window
     logic [3:0]  upcoming;
@@ -252,39 +276,41 @@ module rajir_seq #(
                     ibsec      <= 4'b0001 << sec_slot;
                     ota_en     <= 1'b1;
                     phi_b_q    <= 1'b1;
-                    acq_en     <= in_window || (step < win_start &&
-                                                    step + 13'(ACQ_LEAD) >= win_start);
+                    acq_en     <= in_window || in_tail || (step < win_start &&
+                                                               step + 13'(ACQ_LEAD) >= win_start);
                     count      <= (step < win_start) ? win_lo :
                                   in_window ? win_code : win_lo + 12'(CODES - 1);
-                    sample     <= in_window;
+                    sample     <= in_window || in_tail;
 
-                    // Judge each sampled step of the window
+                    // Judge each sampled step of the window and its tail
                     if (sample_d2 && !found) begin
                         if (acq_sync[1]) begin
                             found <= 1'b1;
                             if (first_sample) begin
                                 // Trip before the window: step down
                                 bias_valid[pixel] <= 1'b0;
-                                bias_code[pixel]  <= (win_lo >= 12'd64) ? bias_code[pixel] - 12'd64
-                                                                        : 12'd32;
+                                bias_code[pixel]  <= (win_lo >= 12'(SEARCH_STEP)) ?
+                                                     win_lo + 12'd32 - 12'(SEARCH_STEP) : 12'd32;
                                 stepped_miss      <= bias_valid[pixel] || win_lo == 12'd0;
                             end else begin
-                                bias_code[pixel] <= count_d2;
-                                bias_sec[pixel]  <= sec_slot;
-                                bias_valid[pixel] <= (trip_offset <= 14'(RECENTRE)) &&
-                                                     (trip_offset >= -14'(RECENTRE));
+                                bias_code[pixel]  <= centred ? count_d2 : recentred;
+                                bias_sec[pixel]   <= sec_slot;
+                                bias_valid[pixel] <= centred;
                             end
                         end
                         first_sample <= 1'b0;
                     end
 
-                    if (step == win_start + win_steps + 13'd2) begin
+                    // End after the window once decided, or else after the tail
+                    if ((step >= win_start + win_steps + 13'd2 &&
+                         (found || (sample_d2 && acq_sync[1]))) ||
+                        step == win_start + win_steps + 13'(ACQ_TAIL) + 13'd2) begin
                         if (!found && !(sample_d2 && acq_sync[1])) begin
-                            // No trip in the window: step up
+                            // No trip in the window or its tail: step up
                             bias_valid[pixel] <= 1'b0;
-                            bias_code[pixel]  <= (win_lo <= 12'(4095 - 2 * CODES)) ?
-                                                 bias_code[pixel] + 12'd64 : bias_code[pixel];
-                            miss <= bias_valid[pixel] || win_lo > 12'(4095 - 2 * CODES);
+                            bias_code[pixel]  <= (step_up > 13'(TOP_CENTRE)) ? 12'(TOP_CENTRE)
+                                                                             : step_up[11:0];
+                            miss <= bias_valid[pixel] || win_lo >= 12'(4096 - CODES);
                         end else begin
                             miss <= stepped_miss;
                         end
@@ -381,6 +407,9 @@ module rajir_seq #(
             if (slot_over || phase == IDLE) begin
                 pixel        <= upcoming;
                 frame_start  <= (phase == IDLE) || next_wraps;
+                sample       <= 1'b0;
+                sample_d1    <= 1'b0;
+                sample_d2    <= 1'b0;
                 slot_step    <= '0;
                 step         <= '0;
                 first_sample <= 1'b1;

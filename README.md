@@ -28,16 +28,16 @@ Each row of the specification and of the project is given in three views:
 
 * *extracted*: every leaf but the pixel switches simulated from its extracted
   layout, leaf by leaf, with `rajir_core` and `rajir_cell` assembled in SPICE.
-  These figures come from the whole run `signoff run signoff/rajir.toml`,
-  except the rows of the cell testbench (power and the three main-function
-  rows), which come from `signoff sim signoff/rajir.toml cell -j 4 --samples 0`
-  after the search latency taken back at the transfer was set to 25 codes
-  (design notes, Search latency taken back at the transfer).
+  These figures come from the whole run `signoff run signoff/rajir.toml` with
+  the search's tail, 56-code steps and half-way re-centre in place (Sequencer,
+  below).
 * *core*: the held-bias error on the drawn and extracted core alone, from
   `signoff run signoff/rajir_core.toml`.
 * *schematic*: every leaf from its schematic, from `signoff sim
   signoff/rajir.toml hold linearity loop swing noise cell start trip comparator
-  --schematic -j 8`.
+  --schematic -j 8`. This view was not run again after the search change, so
+  its cell testbench rows (power and the three main-function rows) are from the
+  sequencer before it.
 
 The pixel switches (`rajir_pixsel`) are not part of the drawn core and are
 simulated from their schematic in every view, so signoff reports cell-level rows
@@ -64,9 +64,9 @@ notes (Crossings) give their figures.
 | power (cell.power_uw) | at most 9.6 uW | schematic | 3.13 |  |  | met |
 | power (cell.power_uw) | at most 9.6 uW | extracted | 3.14 |  |  | met |
 | main function at typ (cell.bias_error_mv) | -2 to 2 mV | schematic | +0.515 |  |  | met |
-| main function at typ (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.374 |  |  | met |
+| main function at typ (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.178 |  |  | met |
 | main function (cell.bias_error_mv) | -2 to 2 mV | schematic | +0.515 | -0.860 | -0.447 | met |
-| main function (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.374 | -0.816 | -0.390 | met |
+| main function (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.178 | -0.889 | -0.390 | met |
 | section edge, 32.5 C in section 3 (cell.bias_error_mv) | -2 to 2 mV | schematic |  |  | +1.073 | met |
 | section edge, 32.5 C in section 3 (cell.bias_error_mv) | -2 to 2 mV | extracted |  |  | +0.924 | met |
 | mirror start, 5 to 20 nA (start.error_lsb) | at most 1 LSB | schematic | 0.0001 | 0.019 | 0.23 | met |
@@ -77,21 +77,25 @@ notes (Crossings) give their figures.
 | trip point, 12 samples (trip.error_mv) | -1.5 to 1.5 mV | extracted |  | -0.45 to +0.98 |  | met |
 | comparator offset, 20 samples (comparator.trip_codes) | at most 15 codes | schematic | 1.0 to 9.0 |  |  | met |
 | comparator offset, 20 samples (comparator.trip_codes) | at most 15 codes | extracted | 3.0 to 10.0 |  |  | met |
+| search latency from a window's bottom, 1 / 2 steps a code (latency.tail_steps) | at most 60 steps | extracted | 40.9 / 42.8 | 16.3 / 19.9 | 38.2 / 43.5 | met |
+| search latency from 4.5 codes below the trip, 1 / 2 steps a code (latency.centred_codes) | at most 27 codes | extracted | 19.5 / 12.3 | 15.6 / 9.7 | 21.6 / 13.7 | met |
+| start-up search, whole cell at -2.5 C in section 0 (acquire.lost_pixels) | 0 pixels | extracted |  | 0 |  | met |
+| start-up search logic, 1152 cases (acquire_logic.unacquired) | 0 pixels | logic | 0 |  |  | met |
 | model agreement (model.step_error_lsb) | at most 2 LSB |  |  |  |  | not built, pending |
 | logic testbench, reset, slack, violations | see the limits |  |  |  |  | not built, pending |
 
 The cell testbench runs the whole cell with `rajir_seq` in d_cosim, two thermal
 pixels at RB -10 % (p0) and +10 % (p1), their search windows, and for each a 0 K,
 a 1 K, a -0.5 K and a 3 K cold slot (the last reads IB), with the clock stopped for
-31 ms between a pixel's slots. Its other figures, extracted, from `signoff sim signoff/rajir.toml cell -j 4 --samples 0`:
+31 ms between a pixel's slots. Its other figures, extracted, from the same whole run:
 
 | figure | typ | slow_cold | fast_hot | fast_hot at 32.5 C |
 |---|---|---|---|---|
-| bias error p0 / p1 (mV) | -0.07 / +0.37 | -0.79 / -0.82 | -0.39 / +0.29 | +0.49 / +0.92 |
-| codes p0: 0 K, 1 K, -0.5 K | 311, 489, 224 | 87, 181, 41 | 522, 756, 409 | 419, 688, 290 |
-| codes p1: 0 K, 1 K, -0.5 K | 266, 444, 179 | 71, 166, 24 | 455, 689, 341 | 358, 625, 231 |
-| IS at 0 K, p0 / p1 (nA) | 61.8 / 52.9 | 18.7 / 15.3 | 95.6 / 83.5 | 76.0 / 64.9 |
-| search frames to acquire | 3 | 4 | 2 | 3 |
+| bias error p0 / p1 (mV) | -0.07 / +0.18 | -0.89 / -0.82 | -0.39 / +0.19 | +0.59 / +0.92 |
+| codes p0: 0 K, 1 K, -0.5 K | 311, 489, 224 | 86, 181, 40 | 522, 756, 409 | 423, 691, 294 |
+| codes p1: 0 K, 1 K, -0.5 K | 261, 440, 175 | 71, 166, 24 | 451, 685, 338 | 358, 625, 231 |
+| IS at 0 K, p0 / p1 (nA) | 61.8 / 52.0 | 18.5 / 15.3 | 95.6 / 82.8 | 76.7 / 64.9 |
+| search frames to acquire | 6 | 7 | 2 | 7 |
 | power (uW) | 3.14 | 2.72 | 3.65 | 3.60 |
 
 Each drawn leaf has a configuration of its own, which holds it to zero DRC
@@ -144,12 +148,13 @@ Run the tests:
 
 | target | does |
 |---|---|
-| `make sim BENCH=<bench> CORNER=<corner>` | one testbench at one corner (hold, linearity, loop, swing, noise, cell, start, trip, comparator; typ, slow_cold, fast_hot) |
+| `make sim BENCH=<bench> CORNER=<corner>` | one testbench at one corner (hold, linearity, loop, swing, noise, cell, start, trip, latency, acquire, comparator; typ, slow_cold, fast_hot) |
 | `make signoff` | every configuration in `signoff/` whole, as CI does in `.ci/run` |
 | `make layout` | every leaf's layout and the core's, into build/gds |
 | `make picture` | doc/rajir_core_layout.png from the core's layout |
 | `make hold-leakage CORNER=<corner>` | the hold node's currents device by device, on the schematic |
 | `make crossings JOBS=<n>` | each block's shortest testbench at the ten crossings of the specification's ranges |
+| `make acquire-logic` | the search logic against a cell model with the decision's latency, as the `acquire_logic` bench runs it |
 
 ## Ports
 
@@ -208,10 +213,16 @@ the integration's middle is.
 | code[9:0], code_valid, pixel[3:0] | out | the slot's result |
 | miss, over, under, search_req, frame_start | out | flags, and the first step of a frame |
 
-A window without a crossing raises `miss` when the pixel had a valid code (or
-the window is at the end of the ramp), clears the valid bit and moves the next
-window 64 codes up (no trip) or down (a trip at the first sample).
-A trip more than 4 codes from the window's centre re-centres the next window. A
+The decision `acq` lags the count by 3 to 13 us, longest when the count rests
+far below the trip before the window. A window that has not decided by its last
+code therefore keeps the count there and judges `acq` for up to 64 more steps; a
+decided window ends two steps after its last code. A window without a decision
+raises `miss` when the pixel had a valid code (or the window is at the end of
+the ramp), clears the valid bit and moves the next window 56 codes up (no trip)
+or down (a trip at the first sample), so consecutive windows share 8 codes. A
+decision more than 4 codes from the window's centre moves the next window's
+centre half-way to it, or onto the window's last code for a decision in the
+tail. From reset a pixel reaches the top of the ramp in at most 72 windows. A
 conversion without `cmp` gives 1023 and `over`. A pixel without a valid code for
 the current section gets no transfer and raises `search_req`; code + pedestal
 above 4095 raises `miss`. `rtl/rajir_seq_cosim.sv` wraps it for d_cosim with one
@@ -232,7 +243,7 @@ moves with the bias error that the testbench measures, so it cannot be known to
 | spice/ | `rajir_core` (every leaf but the pixel switches) and `rajir_cell` |
 | layout/ | one KLayout script a leaf, the core's, the shared drawing primitives and the picture |
 | rtl/ | `rajir_seq` and its d_cosim wrapper |
-| benches/ | testbenches, the thermal bolometer model and the cell testbench's host |
+| benches/ | testbenches, the thermal bolometer model, the hosts of the cell and search testbenches, and the search logic testbench |
 | tools/ | scripts that compute figures from testbench output |
 | signoff/ | the configurations, the locked limits, the leaves' corners, the crossings and the pending list |
 | tests/ | unit tests of the scripts and the bolometer model, and the planted faults |
