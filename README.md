@@ -163,7 +163,7 @@ Run the tests:
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ibref | in | 2 uA drawn out of the pin, the IB reference; the pin sits at 0.13 V at slow_cold |
 | iamp | in | 200 nA into the pin, the amplifier bias |
-| ibsec[3:0] | in | IB temperature section, one-hot; all low turns IB off |
+| ibsec[3:0] | in | IB temperature section, one-hot; all low turns IB off. Section 0 serves -20 to -2.5 C, 1 serves -2.5 to 15 C, 2 serves 15 to 32.5 C and 3 serves 32.5 to 50 C. Over these spans the sections keep VBn within 0.25 to 0.49 V for pixels within 10 % of 200 kohm at 300 K, and the cell is specified for that range only |
 | ramp_bias | in | bias ramp, 0.20 to 0.60 V, 97.66 uV a code |
 | ramp_conv | in | conversion ramp, 0 to 0.512 V, 0.5 mV a code |
 | phi_b | in | high: the hold tracks ramp_bias |
@@ -188,12 +188,12 @@ holds.
 `rajir_seq` holds, for each pixel, a 12-bit bias code, its section and a valid
 bit. Every slot starts with one idle step in which it latches the section and
 chooses the phase, so `cal`, `run` and `ibsec_in` may change while the clock is
-stopped. A slot transfers code + pedestal - 20 to the hold (the search decides
-about 20 codes late, and the transfer takes them back), settles 280 steps (70 us)
-with the pixel, IB and the OTA on, integrates 160 steps and converts. A windowed
-transfer dwells 8 steps on its target before the hold opens. A search window
-samples 64 codes at two steps a code and is centred 90 us after IB turns on, as
-the integration's middle is.
+stopped. A slot transfers code + pedestal - 25 to the hold (the search decides
+late, and these 25 codes centre the cell testbench's bias errors), settles 280
+steps (70 us) with the pixel, IB and the OTA on, integrates 160 steps and
+converts. A windowed transfer dwells 8 steps on its target before the hold
+opens. A search window samples 64 codes at two steps a code and is centred
+90 us after IB turns on, as the integration's middle is.
 
 | port | direction | function |
 |---|---|---|
