@@ -38,9 +38,10 @@ A window that has not decided by its last code keeps the count there and judges
 after its last code, as before. A window with no decision moves the next one
 56 codes up, and a trip at the first sample moves it 56 codes down
 (``SEARCH_STEP``), so consecutive windows share 8 codes. A decision more than
-4 codes from the centre moves the next window's centre half-way to it, and a
-decision on the window's last code (from its tail) moves the centre there. From
-reset a pixel reaches the top of the ramp in at most 72 windows.
+4 codes from the centre moves the next window's centre three quarters of the
+way to it, and a decision on the window's last code (from its tail) moves the
+centre there. From reset a pixel reaches the top of the ramp in at most 72
+windows.
 
 Decision latency of the search
    ``acq`` rises well after the count passes the trip, because the OTA's output
@@ -55,7 +56,7 @@ Decision latency of the search
    centre; row ``search_latency_centred`` keeps the latency from 4.5 codes below
    within 27 codes, so that such a D exists. A full move onto an off-centre
    decision overshoots where the latency rises steeply with D, which is why the
-   centre moves half-way. The figures are in the README's table.
+   centre moves three quarters of the way. The figures are in the README's table.
 
    The search logic testbench (``benches/acquire_tb.sv``, row ``acquire_logic``,
    compiled by Verilator) runs ``rajir_seq`` against a cell model whose latency
@@ -84,9 +85,12 @@ Pixel lost at a window's end
    Three changes mend it. The windows share 8 codes, so a trip on a boundary is
    crossed by both. A window judges ``acq`` through its tail, so a decision that
    lands within 64 steps of its end is its own. An off-centre decision moves the
-   centre half-way: with a full move, the ss_hot_low model and the 0.65 model
-   alternated between a window whose start sat above the trip and a window far
-   below it, and 40 cases stayed without a code. The first tail also
+   centre three quarters of the way: with a full move, the ss_hot_low model and
+   the 0.65 model alternated between a window whose start sat above the trip and
+   a window far below it, and 40 cases stayed without a code. A half-way move
+   acquired every case too, but the cell testbench needed 6, 7, 2 and 7 search
+   frames at its four cases (3, 4, 2 and 3 with the full move, 5, 5, 2 and 4
+   with the three-quarter move), and CI took 167 CPU-minutes. The first tail also
    let the samples still in the synchroniser reach the next pixel's slot when a
    search ended early in window mode, which stepped that pixel down; the slot
    boundary now clears them.
@@ -120,8 +124,8 @@ Search latency taken back at the transfer
    and the integration's middle, and the slower search loop, moved every case
    up by 0.3 to 0.8 mV. The present 25 codes take 0.49 mV back and gave -0.82 to
    +0.92 mV (``signoff sim signoff/rajir.toml cell -j 4 --samples 0``), and
-   -0.89 to +0.92 mV with the search's half-way re-centre (``signoff run
-   signoff/rajir.toml``). The
+   -0.79 to +0.83 mV with the search's three-quarter re-centre (``signoff sim
+   signoff/rajir.toml cell --corner C --samples 0``). The
    latency grows as the trip current falls, so a change of ``vbn``, of the trip
    stacks, of the injection device or of the settle calls for the same
    measurement again.
@@ -315,18 +319,17 @@ pixel's slots. You run it with ``make sim BENCH=cell CORNER=typ``.
 ==========================  ===================  ===================  ===================  ===================
 figure                      typ                  slow_cold            fast_hot             fast_hot at 32.5 C
 ==========================  ===================  ===================  ===================  ===================
-bias error p0 / p1 (mV)     -0.07 / +0.18        -0.89 / -0.82        -0.39 / +0.19        +0.59 / +0.92
-codes p0: 0 K, 1 K, -0.5 K  311, 489, 224        86, 181, 40          522, 756, 409        423, 691, 294
-codes p1: 0 K, 1 K, -0.5 K  261, 440, 175        71, 166, 24          451, 685, 338        358, 625, 231
-IS at 0 K, p0 / p1 (nA)     61.8 / 52.0          18.5 / 15.3          95.6 / 82.8          76.7 / 64.9
-search frames to acquire    6                    7                    2                    7
+bias error p0 / p1 (mV)     -0.07 / +0.28        -0.79 / -0.72        -0.29 / +0.29        +0.39 / +0.83
+codes p0: 0 K, 1 K, -0.5 K  311, 489, 224        87, 181, 41          527, 761, 413        416, 684, 287
+codes p1: 0 K, 1 K, -0.5 K  264, 442, 177        72, 166, 25          455, 689, 341        355, 622, 229
+IS at 0 K, p0 / p1 (nA)     61.8 / 52.4          18.7 / 15.4          96.5 / 83.5          75.4 / 64.4
+search frames to acquire    5                    5                    2                    4
 power (uW)                  3.14                 2.72                 3.65                 3.60
 ==========================  ===================  ===================  ===================  ===================
 
-These figures come from the whole run ``signoff run signoff/rajir.toml`` with
-``ACQ_LATENCY`` at 25 and the search's half-way re-centre, every leaf but the
-pixel switches extracted. The half-way re-centre takes three to four more
-search frames than the full one did (3, 4, 2 and 3 frames before). The
+These figures come from ``signoff sim signoff/rajir.toml cell --corner C
+--samples 0`` with ``ACQ_LATENCY`` at 25 and the search's three-quarter
+re-centre, every leaf but the pixel switches extracted. The
 schematic's bias errors are in the README's results table.
 
 Front end: OTA, injection, replica trip and bias hold
@@ -1114,9 +1117,8 @@ search_latency_centred      27 codes    22.8 ff_hot_wcs      15.5 ss_cold_bcs
 ==========================  ==========  ===================  ===================
 
 The two latency rows came later than the rest, from ``signoff sim
-signoff/crossings/rajir.toml latency --corner C --samples 0`` at each crossing,
-with the windows' tail and half-way re-centre in place (Decision latency of the
-search); the other rows are from the run before.
+signoff/crossings/rajir.toml latency --corner C --samples 0`` at each crossing
+(Decision latency of the search); the other rows are from the run before.
 
 The trip testbench's error (no row without samples) stayed within 0.02 to
 0.16 mV, and the comparator's trip within 0.004 to 1.0 codes, at every crossing.

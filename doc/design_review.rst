@@ -202,7 +202,7 @@ testbenches, are below. The figures of each covering run are in the README.
        device is cut off, over exactly the steps of the 0 K slot's integration; the figure
        script fails when the current under the marker is not flat to 1 nA. The offset was
        the search's latency: the sequencer takes ``ACQ_LATENCY`` codes (25 since the 70 us
-       settle) back at the transfer, which centres the errors at -0.89 to +0.92 mV extracted
+       settle) back at the transfer, which centres the errors at -0.79 to +0.83 mV extracted
        (design notes, Search latency taken back at the transfer).
      - ``cell`` testbench at every corner and ``function_section_edge``; the test of
        ``cell_figures`` with a 24 nA step under the marker.
@@ -261,7 +261,7 @@ testbenches, are below. The figures of each covering run are in the README.
    * - F8
      - A pixel whose decision lands after a window's end is never acquired.
      - Serious
-     - Windows share 8 codes, judge ``acq`` 64 steps more, and re-centre half-way.
+     - Windows share 8 codes, judge ``acq`` 64 steps more, and re-centre three quarters of the way.
      - Rows ``acquire_logic``, ``acquire_cell`` and the two latency rows.
 
 Crossed corners

@@ -142,15 +142,17 @@ module rajir_seq #(
     logic signed [13:0] trip_offset;
     assign trip_offset = $signed({2'b00, count_d2}) - $signed({2'b00, win_lo}) - 14'sd32;
 
-    // Next centre after an off-centre decision: half-way to it, because a full move
-    // shortens the latency and overshoots where the count rests close below the trip.
-    // A decision on the window's last code (in its tail) moves the centre there.
-    logic        centred;
-    logic [12:0] centre_sum;
-    logic [11:0] recentred;
+    // Next centre after an off-centre decision: three quarters of the way to it, because
+    // a full move changes the latency and overshoots where the latency rises steeply with
+    // the count's distance below the trip. A decision on the window's last code (in its
+    // tail) moves the centre there.
+    logic               centred;
+    logic signed [13:0] centre_move;
+    logic [11:0]        recentred;
     assign centred = (trip_offset <= 14'(RECENTRE)) && (trip_offset >= -14'(RECENTRE));
-    assign centre_sum = 13'(win_lo) + 13'(CODES / 2) + 13'(count_d2);
-    assign recentred = (count_d2 == win_lo + 12'(CODES - 1)) ? count_d2 : 12'(centre_sum >> 1);
+    assign centre_move = (trip_offset * 14'sd3) / 14'sd4;
+    assign recentred = (count_d2 == win_lo + 12'(CODES - 1)) ? count_d2 :
+                       12'($signed({2'b00, win_lo}) + 14'sd32 + centre_move);
 
     // Next pixel, and this slot's transfer target and window
     logic [3:0]  upcoming;

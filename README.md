@@ -28,9 +28,10 @@ Each row of the specification and of the project is given in three views:
 
 * *extracted*: every leaf but the pixel switches simulated from its extracted
   layout, leaf by leaf, with `rajir_core` and `rajir_cell` assembled in SPICE.
-  These figures come from the whole run `signoff run signoff/rajir.toml` with
-  the search's tail, 56-code steps and half-way re-centre in place (Sequencer,
-  below).
+  These figures come from the whole run `signoff run signoff/rajir.toml`,
+  except the rows of the cell testbench (power and the three main-function
+  rows), which come from `signoff sim signoff/rajir.toml cell --corner C
+  --samples 0` with the search as the Sequencer section below describes it.
 * *core*: the held-bias error on the drawn and extracted core alone, from
   `signoff run signoff/rajir_core.toml`.
 * *schematic*: every leaf from its schematic, from `signoff sim
@@ -64,11 +65,11 @@ notes (Crossings) give their figures.
 | power (cell.power_uw) | at most 9.6 uW | schematic | 3.13 |  |  | met |
 | power (cell.power_uw) | at most 9.6 uW | extracted | 3.14 |  |  | met |
 | main function at typ (cell.bias_error_mv) | -2 to 2 mV | schematic | +0.515 |  |  | met |
-| main function at typ (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.178 |  |  | met |
+| main function at typ (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.276 |  |  | met |
 | main function (cell.bias_error_mv) | -2 to 2 mV | schematic | +0.515 | -0.860 | -0.447 | met |
-| main function (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.178 | -0.889 | -0.390 | met |
+| main function (cell.bias_error_mv) | -2 to 2 mV | extracted | +0.276 | -0.794 | -0.294 | met |
 | section edge, 32.5 C in section 3 (cell.bias_error_mv) | -2 to 2 mV | schematic |  |  | +1.073 | met |
-| section edge, 32.5 C in section 3 (cell.bias_error_mv) | -2 to 2 mV | extracted |  |  | +0.924 | met |
+| section edge, 32.5 C in section 3 (cell.bias_error_mv) | -2 to 2 mV | extracted |  |  | +0.825 | met |
 | mirror start, 5 to 20 nA (start.error_lsb) | at most 1 LSB | schematic | 0.0001 | 0.019 | 0.23 | met |
 | mirror start, 5 to 20 nA (start.error_lsb) | at most 1 LSB | extracted | 0.0001 | 0.023 | 0.17 | met |
 | held-bias error, 6 samples (hold.error_mv) | -2 to 2 mV | schematic |  | -0.02 to +0.04 |  | met |
@@ -87,15 +88,15 @@ notes (Crossings) give their figures.
 The cell testbench runs the whole cell with `rajir_seq` in d_cosim, two thermal
 pixels at RB -10 % (p0) and +10 % (p1), their search windows, and for each a 0 K,
 a 1 K, a -0.5 K and a 3 K cold slot (the last reads IB), with the clock stopped for
-31 ms between a pixel's slots. Its other figures, extracted, from the same whole run:
+31 ms between a pixel's slots. Its other figures, extracted, from the same runs:
 
 | figure | typ | slow_cold | fast_hot | fast_hot at 32.5 C |
 |---|---|---|---|---|
-| bias error p0 / p1 (mV) | -0.07 / +0.18 | -0.89 / -0.82 | -0.39 / +0.19 | +0.59 / +0.92 |
-| codes p0: 0 K, 1 K, -0.5 K | 311, 489, 224 | 86, 181, 40 | 522, 756, 409 | 423, 691, 294 |
-| codes p1: 0 K, 1 K, -0.5 K | 261, 440, 175 | 71, 166, 24 | 451, 685, 338 | 358, 625, 231 |
-| IS at 0 K, p0 / p1 (nA) | 61.8 / 52.0 | 18.5 / 15.3 | 95.6 / 82.8 | 76.7 / 64.9 |
-| search frames to acquire | 6 | 7 | 2 | 7 |
+| bias error p0 / p1 (mV) | -0.07 / +0.28 | -0.79 / -0.72 | -0.29 / +0.29 | +0.39 / +0.83 |
+| codes p0: 0 K, 1 K, -0.5 K | 311, 489, 224 | 87, 181, 41 | 527, 761, 413 | 416, 684, 287 |
+| codes p1: 0 K, 1 K, -0.5 K | 264, 442, 177 | 72, 166, 25 | 455, 689, 341 | 355, 622, 229 |
+| IS at 0 K, p0 / p1 (nA) | 61.8 / 52.4 | 18.7 / 15.4 | 96.5 / 83.5 | 75.4 / 64.4 |
+| search frames to acquire | 5 | 5 | 2 | 4 |
 | power (uW) | 3.14 | 2.72 | 3.65 | 3.60 |
 
 Each drawn leaf has a configuration of its own, which holds it to zero DRC
@@ -221,9 +222,9 @@ raises `miss` when the pixel had a valid code (or the window is at the end of
 the ramp), clears the valid bit and moves the next window 56 codes up (no trip)
 or down (a trip at the first sample), so consecutive windows share 8 codes. A
 decision more than 4 codes from the window's centre moves the next window's
-centre half-way to it, or onto the window's last code for a decision in the
-tail. From reset a pixel reaches the top of the ramp in at most 72 windows. A
-conversion without `cmp` gives 1023 and `over`. A pixel without a valid code for
+centre three quarters of the way to it, or onto the window's last code for a
+decision in the tail. From reset a pixel reaches the top of the ramp in at most
+72 windows. A conversion without `cmp` gives 1023 and `over`. A pixel without a valid code for
 the current section gets no transfer and raises `search_req`; code + pedestal
 above 4095 raises `miss`. `rtl/rajir_seq_cosim.sv` wraps it for d_cosim with one
 32-bit input vector and two 32-bit output vectors, because d_cosim passes at
