@@ -70,7 +70,7 @@ rearly early 0 1meg
 
 * Sequencer and its host, compiled by Verilator
 ahost [slow_d e11 e10 e9 e8 e7 e6 e5 e4 e3 e2 e1 e0 sec1_d sec0_d resume acq_d clk_d]
-+ [d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] host
++ [d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] host
 .model host d_cosim simulation="$ROOT/build/rtl/acquire/acquire_host.so"
 
 * Static settings: section, one step a code, and the first window's end
@@ -151,11 +151,11 @@ rbias bias_src ramp_bias 5k
 cbias ramp_bias 0 2p
 vconv ramp_conv 0 0
 
-* Status bits
-astatus [d21 d22] [done fail] unit
+* End of the run
+astatus [d21] [done] unit
 
 .control
-save v(done) v(fail) v(acq) v(heat0) v(acq_en) v(xcell.in)
+save v(done) v(acq) v(heat0) v(acq_en) v(xcell.in)
 stop when v(done) > 0.5
 tran 0.25u 0.3 0 100u
 let last = length(time) - 1

@@ -6,7 +6,7 @@
 // on the testbench's clock and settings arrive as static input bits.
 module acquire_host (
     input  logic [17:0] din,
-    output logic [22:0] dout
+    output logic [21:0] dout
 );
 
     localparam int PIXELS = 4;
@@ -51,12 +51,11 @@ module acquire_host (
 
     logic pause = 1'b0;
     logic done = 1'b0;
-    logic fail = 1'b0;
     int   edges = 0;
     int   frames = 0;
     logic [11:0] window_end [PIXELS];
 
-    assign dout = {fail, done, pause, count, phi_b, acq_en, ota_en, |ibsec, sel[PIXELS - 1:0]};
+    assign dout = {done, pause, count, phi_b, acq_en, ota_en, |ibsec, sel[PIXELS - 1:0]};
 
     // Report each pixel's stored code and the pixels left without one
     task automatic report();

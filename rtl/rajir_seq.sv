@@ -133,6 +133,10 @@ module rajir_seq #(
     assign win_index = step - win_start;
     assign win_code = win_lo + (slow_search ? 12'(win_index[12:1]) : 12'(win_index));
 
+    // A decision so far in this search, counting the one judged in this step
+    logic        decided;
+    assign decided = found || (sample_d2 && acq_sync[1]);
+
     // Next window up; windows overlap by CODES - SEARCH_STEP codes, so a trip on a boundary
     // is crossed by both
     logic [12:0] step_up;
@@ -304,10 +308,9 @@ module rajir_seq #(
                     end
 
                     // End after the window once decided, or else after the tail
-                    if ((step >= win_start + win_steps + 13'd2 &&
-                         (found || (sample_d2 && acq_sync[1]))) ||
+                    if ((step >= win_start + win_steps + 13'd2 && decided) ||
                         step == win_start + win_steps + 13'(ACQ_TAIL) + 13'd2) begin
-                        if (!found && !(sample_d2 && acq_sync[1])) begin
+                        if (!decided) begin
                             // No trip in the window or its tail: step up
                             bias_valid[pixel] <= 1'b0;
                             bias_code[pixel]  <= (step_up > 13'(TOP_CENTRE)) ? 12'(TOP_CENTRE)
