@@ -267,6 +267,13 @@ Pixel 0 hot at the start of a testbench
    sim signoff/rajir.toml cell --corner C --samples 0``), since pixel 0 had
    cooled by the search frame that gave it a valid code.
 
+A staircase that a DC sweep switched on
+   The latency testbench's first staircase was a B-source of ``time`` added to the
+   swept hold. A DC sweep sets ``time`` to the swept value, so at the sweep's end
+   the hold stood at 183 V and the sweep stopped with ``timestep too small``. The
+   staircase is now multiplied by a source that the control section sets only
+   before the transients.
+
 Sequencer not reset in co-simulation
    The host first held ``rst_n`` low from time 0 with no clock edge. Under
    d_cosim the asynchronous reset never saw a falling edge and the sequencer
